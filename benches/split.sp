@@ -1,0 +1,143 @@
+* Nunvex bitline split and read through one bit pair
+
+.include cells/column.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies
+Vdd   vdd   0 {vdd}
+Vbench bench 0 {vdd}
+
+* cycle timing, 50% points at the cells
+.param tcyc=10n
+.param tedge=100p
+.param trel=0.5n
+.param twl_on=2.45n
+.param twl_off=3.7n
+.param tsplit=0.85n
+.param tpre=5.5n
+.param tsae_fix=0
+
+* bench drivers: each source sets the inverter input, so it has the opposite sense of its pin
+.param ton={tedge/2}
+Vpre a_pre 0 PWL(0 {vdd}
++ {trel-ton} {vdd} {trel+ton} 0 {tpre-ton} 0 {tpre+ton} {vdd}
++ {tcyc+trel-ton} {vdd} {tcyc+trel+ton} 0 {tcyc+tpre-ton} 0 {tcyc+tpre+ton} {vdd}
++ {2*tcyc+trel-ton} {vdd} {2*tcyc+trel+ton} 0 {2*tcyc+tpre-ton} 0 {2*tcyc+tpre+ton} {vdd})
+Vwl a_wl 0 PWL(0 {vdd}
++ {twl_on-ton} {vdd} {twl_on+ton} 0 {twl_off-ton} 0 {twl_off+ton} {vdd}
++ {tcyc+twl_on-ton} {vdd} {tcyc+twl_on+ton} 0 {tcyc+twl_off-ton} 0 {tcyc+twl_off+ton} {vdd}
++ {2*tcyc+twl_on-ton} {vdd} {2*tcyc+twl_on+ton} 0 {2*tcyc+twl_off-ton} 0 {2*tcyc+twl_off+ton} {vdd})
+.param tsae={twl_on+tsplit+tsae_fix}
+Vsae a_sae 0 PWL(0 {vdd}
++ {tsae-ton} {vdd} {tsae+ton} 0 {tpre-ton} 0 {tpre+ton} {vdd}
++ {tcyc+tsae-ton} {vdd} {tcyc+tsae+ton} 0 {tcyc+tpre-ton} 0 {tcyc+tpre+ton} {vdd}
++ {2*tcyc+tsae-ton} {vdd} {2*tcyc+tsae+ton} 0 {2*tcyc+tpre-ton} 0 {2*tcyc+tpre+ton} {vdd})
+
+* column 0 is read in the first and third cycles, column 1 in the second
+Vsel0 a_sel0 0 PWL(0 {vdd}
++ {trel-ton} {vdd} {trel+ton} 0 {tcyc+trel-ton} 0 {tcyc+trel+ton} {vdd}
++ {2*tcyc+trel-ton} {vdd} {2*tcyc+trel+ton} 0)
+Vsel1 a_sel1 0 PWL(0 {vdd}
++ {tcyc+trel-ton} {vdd} {tcyc+trel+ton} 0 {2*tcyc+trel-ton} 0 {2*tcyc+trel+ton} {vdd})
+
+Xdpre a_pre   0 0 bench bench pre_n  sky130_fd_sc_hd__inv_4
+Xdwl  a_wl    0 0 bench bench wl0    sky130_fd_sc_hd__inv_4
+Xdsae a_sae   0 0 bench bench sae    sky130_fd_sc_hd__inv_4
+Xds0n a_sel0  0 0 bench bench sel0   sky130_fd_sc_hd__inv_2
+Xds0  sel0    0 0 bench bench sel0_n sky130_fd_sc_hd__inv_2
+Xds1n a_sel1  0 0 bench bench sel1   sky130_fd_sc_hd__inv_2
+Xds1  sel1    0 0 bench bench sel1_n sky130_fd_sc_hd__inv_2
+
+* idle rows, write drivers and the load flip-flop clock are held low
+Xdoff bench   0 0 bench bench off    sky130_fd_sc_hd__inv_4
+
+* the 14 other columns of the row, 28 access gates at about 0.8 fF and 20 um of metal
+Cwl wl0 0 25f
+
+* bit pair
+Xc0 bl0 blb0 wl0 off off off off off off off off off off off off off off off
++ pre_n sel0 sel0_n off off off dl dlb vdd 0 column
+Xc1 bl1 blb1 wl0 off off off off off off off off off off off off off off off
++ pre_n sel1 sel1_n off off off dl dlb vdd 0 column
+
+* data lines, about 12 um of metal to the sense amplifier
+Cdl  dl  0 1.8f
+Cdlb dlb 0 1.8f
+
+Xsa  dl dlb sae out out_n vdd 0 sense_amp
+Xol  out out_n sae dout vdd 0 output_latch
+
+* dout load
+Xff off dout 0 0 bench bench q_ff sky130_fd_sc_hd__dfxtp_1
+Cdout dout 0 10f
+
+* row 0 holds 0 in column 0 and 1 in column 1, every other cell the opposite
+.ic v(xc0.xr0.q)=0 v(xc0.xr0.qb)={vdd} v(xc1.xr0.q)={vdd} v(xc1.xr0.qb)=0
+.ic v(xc0.xr1.q)={vdd}  v(xc0.xr1.qb)=0  v(xc1.xr1.q)=0  v(xc1.xr1.qb)={vdd}
+.ic v(xc0.xr2.q)={vdd}  v(xc0.xr2.qb)=0  v(xc1.xr2.q)=0  v(xc1.xr2.qb)={vdd}
+.ic v(xc0.xr3.q)={vdd}  v(xc0.xr3.qb)=0  v(xc1.xr3.q)=0  v(xc1.xr3.qb)={vdd}
+.ic v(xc0.xr4.q)={vdd}  v(xc0.xr4.qb)=0  v(xc1.xr4.q)=0  v(xc1.xr4.qb)={vdd}
+.ic v(xc0.xr5.q)={vdd}  v(xc0.xr5.qb)=0  v(xc1.xr5.q)=0  v(xc1.xr5.qb)={vdd}
+.ic v(xc0.xr6.q)={vdd}  v(xc0.xr6.qb)=0  v(xc1.xr6.q)=0  v(xc1.xr6.qb)={vdd}
+.ic v(xc0.xr7.q)={vdd}  v(xc0.xr7.qb)=0  v(xc1.xr7.q)=0  v(xc1.xr7.qb)={vdd}
+.ic v(xc0.xr8.q)={vdd}  v(xc0.xr8.qb)=0  v(xc1.xr8.q)=0  v(xc1.xr8.qb)={vdd}
+.ic v(xc0.xr9.q)={vdd}  v(xc0.xr9.qb)=0  v(xc1.xr9.q)=0  v(xc1.xr9.qb)={vdd}
+.ic v(xc0.xr10.q)={vdd} v(xc0.xr10.qb)=0 v(xc1.xr10.q)=0 v(xc1.xr10.qb)={vdd}
+.ic v(xc0.xr11.q)={vdd} v(xc0.xr11.qb)=0 v(xc1.xr11.q)=0 v(xc1.xr11.qb)={vdd}
+.ic v(xc0.xr12.q)={vdd} v(xc0.xr12.qb)=0 v(xc1.xr12.q)=0 v(xc1.xr12.qb)={vdd}
+.ic v(xc0.xr13.q)={vdd} v(xc0.xr13.qb)=0 v(xc1.xr13.q)=0 v(xc1.xr13.qb)={vdd}
+.ic v(xc0.xr14.q)={vdd} v(xc0.xr14.qb)=0 v(xc1.xr14.q)=0 v(xc1.xr14.qb)={vdd}
+.ic v(xc0.xr15.q)={vdd} v(xc0.xr15.qb)=0 v(xc1.xr15.q)=0 v(xc1.xr15.qb)={vdd}
+
+* dout starts at 1 so that the first read must also move the latch
+.ic v(xol.q)={vdd} v(xol.qb)=0
+
+.control
+set num_threads=1
+save wl0 sae dl dlb dout
+let half = 0.5*v(vdd)
+
+* place sense enable 0.85 ns after the word line, through the drivers as they are at this corner
+tran 5p 4.5n
+meas tran twl_first when v(wl0)=$&half rise=1
+meas tran tsae_first when v(sae)=$&half rise=1
+let fix = twl_first + tsplit - tsae_first
+alterparam tsae_fix = $&fix
+reset
+
+tran 5p 30n
+let low = 0.1*v(vdd)
+let high = 0.9*v(vdd)
+let ok = 1
+let cycle = 0
+let expect = vector(3)
+let expect[1] = 1
+let tcycle = 10e-9
+repeat 3
+  let tstart = cycle*tcycle
+  meas tran twl when v(wl0)=$&half rise=1 from=$&tstart
+  meas tran tsae when v(sae)=$&half rise=1 from=$&tstart
+  meas tran vdl find v(dl) at=$&tsae
+  meas tran vdlb find v(dlb) at=$&tsae
+  let tcheck = tstart + 9.5e-9
+  meas tran vdout find v(dout) at=$&tcheck
+  let sign = 2*expect[cycle] - 1
+  let split_mv = 1000*sign*(vdl - vdlb)
+  let sense_delay_ns = 1e9*(tsae - twl)
+  echo "sense_delay_ns = $&sense_delay_ns"
+  echo "split_mv = $&split_mv"
+  if expect[cycle] = 1
+    if vdout < high
+      let ok = 0
+    end
+  else
+    if vdout > low
+      let ok = 0
+    end
+  end
+  let cycle = cycle + 1
+end
+echo "read_ok = $&ok"
+.endc
+
+.end
