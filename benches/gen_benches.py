@@ -146,7 +146,7 @@ def macro_deck():
     saves = " ".join(f"v(dout{b})" for b in range(BITS))
 
     def control(stop):
-        return (f"save v(vdd) {saves}\ntran 20p {stop:.1f}n\n" + read_checks(cycles))
+        return (f"save v(vdd) {saves}\ntran 100p {stop:.1f}n\n" + read_checks(cycles))
     return deck("Nunvex macro, 128-cycle march at 100 MHz", cycles, control,
                 initial={a: 0x5A if a % 3 else 0xA5 for a in range(32)})
 
@@ -163,27 +163,28 @@ def clock_rise(cycle):
 
 
 def read_deck():
-    far = 31
-    cycles = [("W", far, 0x00), ("R", far, 0x00), ("W", far, 0xFF), ("R", far, 0xFF),
-              ("W", far, 0x00), ("R", far, 0x00)]
+    far, other = 31, 30       # row 15, column 15 and its pair partner
+    cycles = [("W", far, 0xFF), ("W", other, 0x00), ("R", far, 0xFF), ("W", far, 0x00),
+              ("R", far, 0x00), ("W", far, 0xFF), ("R", far, 0xFF), ("R", other, 0x00)]
+    measured = ((4, "fall"), (6, "rise"), (7, "fall"))
     saves = " ".join(f"v(dout{b})" for b in range(BITS))
 
     def control(stop):
-        lines = [f"save v(vdd) v(clk) {saves}", f"tran 10p {stop:.1f}n",
+        lines = [f"save v(vdd) v(clk) {saves}", f"tran 100p {stop:.1f}n",
                  "meas tran vsupply find v(vdd) at=1n", "let threshold = vsupply / 2"]
-        for cycle, direction in ((3, "rise"), (5, "fall")):
+        for cycle, direction in measured:
             lines.append(f"meas tran clk{cycle} when v(clk)=threshold rise={clock_rise(cycle)}")
             names = []
             for bit in range(BITS):
                 name = f"d{cycle}b{bit}"
                 lines.append(f"meas tran {name} when v(dout{bit})=threshold {direction}=1 td={edge(cycle):.3f}n")
                 names.append(f"({name} - clk{cycle})")
-            lines += worst(f"access_{direction}", names)
-            lines.append(f"let access_ns = access_{direction} * 1e9")
+            lines += worst(f"access{cycle}", names)
+            lines.append(f"let access_ns = access{cycle} * 1e9")
             lines.append("print access_ns")
         return "\n".join(lines) + "\n" + read_checks(cycles, hold_after=False)
-    return deck("Nunvex read access, far row and column after opposite data", cycles, control,
-                initial={far: 0xA5})
+    return deck("Nunvex read access at the far row and column, after opposite data and after the pair partner",
+                cycles, control, initial={far: 0x5A, other: 0xA5})
 
 
 def write_deck():
@@ -193,7 +194,7 @@ def write_deck():
 
     def control(stop):
         lines = [f"save v(vdd) v(xdut.wl0) " + " ".join(f"v({c}.q) v({c}.qb)" for c in cell.values()),
-                 f"tran 5p {stop:.1f}n",
+                 f"tran 50p {stop:.1f}n",
                  "meas tran vsupply find v(vdd) at=1n", "let threshold = vsupply / 2"]
         for cycle, (op, address, data) in enumerate(cycles):
             node = cell[address]
@@ -212,12 +213,13 @@ def power_deck():
         address = (7 * pair + 3) % 32
         data = 0x55 ^ (0xFF if pair % 2 else 0x00)
         cycles += [("W", address, data), ("R", address, data)]
+    saves = " ".join(f"v(dout{b})" for b in range(BITS))
     pullups = [f"@m.xdut.xarray.xc{c}.xpre.{d}.msky130_fd_pr__pfet_01v8[id]"
                for c in range(16) for d in ("xpbl", "xpblb")]
 
     def control(stop):
         start, end = edge(0), edge(len(cycles))
-        lines = ["save v(vdd) i(vdd) " + " ".join(pullups), f"tran 20p {stop:.1f}n",
+        lines = [f"save v(vdd) i(vdd) {saves} " + " ".join(pullups), f"tran 100p {stop:.1f}n",
                  f"meas tran supply avg i(vdd) from={start:.3f}n to={end:.3f}n",
                  "let idd_ua = -supply * 1e6", "print idd_ua", "let bitline = 0"]
         for number, pullup in enumerate(pullups):
@@ -226,8 +228,10 @@ def power_deck():
         lines += ["let bitline_ua = abs(bitline) * 1e6", "print bitline_ua",
                   "let bitline_share_pct = 100 * bitline_ua / idd_ua", "print bitline_share_pct"]
         return "\n".join(lines) + "\n" + read_checks(cycles, hold_after=False)
+    # every write lands on opposite data, so the undriven bitline of the written column is paid for too
+    initial = {address: data ^ 0xFF for op, address, data in cycles if op == "W"}
     return deck("Nunvex supply current, 20 cycles alternating write and read at 100 MHz", cycles, control,
-                initial={a: 0xC3 for a in range(32)})
+                initial=initial)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@
 Vdd   vdd   0 {vdd}
 Vbench bench 0 {vdd}
 
-* cycle timing, 50% points at the cells
+* cycle timing at the slow corner, edges at the driver inputs
 .param tcyc=10n
 .param tedge=100p
 .param trel=0.5n
@@ -16,6 +16,7 @@ Vbench bench 0 {vdd}
 .param tsplit=0.85n
 .param tpre=5.5n
 .param tsae_fix=0
+.csparam split_time={tsplit}
 
 * bench drivers: each source sets the inverter input, so it has the opposite sense of its pin
 .param ton={tedge/2}
@@ -43,10 +44,10 @@ Vsel1 a_sel1 0 PWL(0 {vdd}
 Xdpre a_pre   0 0 bench bench pre_n  sky130_fd_sc_hd__inv_4
 Xdwl  a_wl    0 0 bench bench wl0    sky130_fd_sc_hd__inv_4
 Xdsae a_sae   0 0 bench bench sae    sky130_fd_sc_hd__inv_4
-Xds0n a_sel0  0 0 bench bench sel0   sky130_fd_sc_hd__inv_2
-Xds0  sel0    0 0 bench bench sel0_n sky130_fd_sc_hd__inv_2
-Xds1n a_sel1  0 0 bench bench sel1   sky130_fd_sc_hd__inv_2
-Xds1  sel1    0 0 bench bench sel1_n sky130_fd_sc_hd__inv_2
+Xds0  a_sel0  0 0 bench bench sel0   sky130_fd_sc_hd__inv_2
+Xds0n sel0    0 0 bench bench sel0_n sky130_fd_sc_hd__inv_2
+Xds1  a_sel1  0 0 bench bench sel1   sky130_fd_sc_hd__inv_2
+Xds1n sel1    0 0 bench bench sel1_n sky130_fd_sc_hd__inv_2
 
 * idle rows, write drivers and the load flip-flop clock are held low
 Xdoff bench   0 0 bench bench off    sky130_fd_sc_hd__inv_4
@@ -94,48 +95,66 @@ Cdout dout 0 10f
 
 .control
 set num_threads=1
-save wl0 sae dl dlb dout
-let half = 0.5*v(vdd)
+save vdd wl0 sae dl dlb dout
 
 * place sense enable 0.85 ns after the word line, through the drivers as they are at this corner
 tran 5p 4.5n
+let half = 0.5*v(vdd)[0]
 meas tran twl_first when v(wl0)=$&half rise=1
 meas tran tsae_first when v(sae)=$&half rise=1
-let fix = twl_first + tsplit - tsae_first
+let fix = twl_first + split_time - tsae_first
 alterparam tsae_fix = $&fix
 reset
 
 tran 5p 30n
-let low = 0.1*v(vdd)
-let high = 0.9*v(vdd)
+let half = 0.5*v(vdd)[0]
+let low = 0.1*v(vdd)[0]
+let high = 0.9*v(vdd)[0]
+
+* read 0 from column 0
+meas tran twl1 when v(wl0)=$&half rise=1
+meas tran tsae1 when v(sae)=$&half rise=1
+meas tran vdl1 find v(dl) at=$&tsae1
+meas tran vdlb1 find v(dlb) at=$&tsae1
+meas tran dout1 find v(dout) at=9.5n
+
+* read 1 from column 1
+meas tran twl2 when v(wl0)=$&half rise=2
+meas tran tsae2 when v(sae)=$&half rise=2
+meas tran vdl2 find v(dl) at=$&tsae2
+meas tran vdlb2 find v(dlb) at=$&tsae2
+meas tran dout2 find v(dout) at=19.5n
+
+* read 0 from column 0 again
+meas tran twl3 when v(wl0)=$&half rise=3
+meas tran tsae3 when v(sae)=$&half rise=3
+meas tran vdl3 find v(dl) at=$&tsae3
+meas tran vdlb3 find v(dlb) at=$&tsae3
+meas tran dout3 find v(dout) at=29.5n
+
+* the split is signed, so a read of the wrong side prints a negative figure
+let split1 = 1000*(vdlb1 - vdl1)
+let split2 = 1000*(vdl2 - vdlb2)
+let split3 = 1000*(vdlb3 - vdl3)
+let delay1 = 1e9*(tsae1 - twl1)
+let delay2 = 1e9*(tsae2 - twl2)
+let delay3 = 1e9*(tsae3 - twl3)
+echo "sense_delay_ns = $&delay1"
+echo "sense_delay_ns = $&delay2"
+echo "sense_delay_ns = $&delay3"
+echo "split_mv = $&split1"
+echo "split_mv = $&split2"
+echo "split_mv = $&split3"
+
 let ok = 1
-let cycle = 0
-let expect = vector(3)
-let expect[1] = 1
-let tcycle = 10e-9
-repeat 3
-  let tstart = cycle*tcycle
-  meas tran twl when v(wl0)=$&half rise=1 from=$&tstart
-  meas tran tsae when v(sae)=$&half rise=1 from=$&tstart
-  meas tran vdl find v(dl) at=$&tsae
-  meas tran vdlb find v(dlb) at=$&tsae
-  let tcheck = tstart + 9.5e-9
-  meas tran vdout find v(dout) at=$&tcheck
-  let sign = 2*expect[cycle] - 1
-  let split_mv = 1000*sign*(vdl - vdlb)
-  let sense_delay_ns = 1e9*(tsae - twl)
-  echo "sense_delay_ns = $&sense_delay_ns"
-  echo "split_mv = $&split_mv"
-  if expect[cycle] = 1
-    if vdout < high
-      let ok = 0
-    end
-  else
-    if vdout > low
-      let ok = 0
-    end
-  end
-  let cycle = cycle + 1
+if dout1 > low
+  let ok = 0
+end
+if dout2 < high
+  let ok = 0
+end
+if dout3 > low
+  let ok = 0
 end
 echo "read_ok = $&ok"
 .endc

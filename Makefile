@@ -1,0 +1,47 @@
+# Nunvex build, tests and sign-off
+SHELL := /bin/bash
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export TMPDIR ?= /tmp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup netlists same-netlists macro check test signoff yield clean
+
+all: setup build/sequencer.spice
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build/sequencer.spice build/kitcells.spice: rtl/sequencer.sv scripts/synth_sequencer.sh
+	scripts/synth_sequencer.sh
+
+netlists:
+	python3 scripts/gen_netlists.py
+	python3 benches/gen_benches.py
+
+# the generated netlists and decks are committed, so rebuilding them must change nothing
+same-netlists: netlists
+	git diff --exit-code -- cells benches
+
+macro: all
+	signoff sim signoff/nunvex.toml macro --corner tt
+
+test: all same-netlists
+	python3 -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: test signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+yield: all
+	python3 -m yieldest.long --out doc/yield_results.rst
+
+clean:
+	rm -rf build

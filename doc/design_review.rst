@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by readers who saw only the
+specification and the plan, and again when the precharge scheme changed. Each row below is a
+fault they could show with a concrete case, the fix that went into the design, and the test or
+run that now covers it. Figures name the run that made them and are from the schematic.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Supply current at tt, alternating read and write. Seven or more flip-flops on the
+       400 MHz phase clock (10.3 uA each) and full bitline swings summed to 266 to 277 uA
+       against 260 uA.
+     - blocks supply_current
+     - Two slot flip-flops on phase_clk, phase_clk reaching the word-line, sense and write
+       paths only through clock gates, din registers clock-gated on reads. The per-half
+       precharge gates of this fix were later replaced (S1).
+     - power bench at tt, which prints the bitline share beside idd_ua
+   * - R2
+     - Read access at ss, 1.62 V, -40 C. Typical gate delays in the budget and a sense enable
+       launched from a flip-flop gave 4.3 to 4.9 ns.
+     - blocks read_access
+     - Word-line and sense-enable edges are phase_clk through one kit clock gate or AND gate
+       whose enable settles while the gate is blocked. Budget rebuilt from ss_n40C_1v60.
+     - read bench at ss (read_access); flow_setup_slack once the flow is built (pending)
+   * - R3
+     - Read right after a write at ss. we_q fed a flip-flop clocked 1.25 ns later with
+       -0.29 ns of slack, so wr_en could write din into the word being read.
+     - blocks flow_setup_slack, risks function at ss
+     - Slot flip-flops sample clk on falling phase_clk edges only. The registered request
+       reaches only the second predecoder (row_en) and the write-driver gating (wen).
+     - macro march (every read follows a write) at every corner; tests/sequencer_tb.sv checks
+       that wen never rises in a read; flow slack rows (pending)
+   * - R4
+     - Estimator at ss. The kit keeps the corner's threshold shift in each instance's delvto,
+       so setting delvto to the sample's shift put the zero-shift cell 3.9 sigma from the ss
+       cell.
+     - blocks write_fail
+     - Each sample sets delvto to the instance's own corner value plus its shift.
+     - pytest: zero-shift margin of the sampling loop against the plain deck at ss within 1 mV
+   * - R5
+     - Sigma from 200 seeded draws moves p_fail by a factor of about 8 at beta = 6.4 without
+       the quoted relative error showing it.
+     - blocks write_fail near its limit
+     - Sigma from the kit's closed-form expression at the drawn size, read from the kit files.
+     - pytest: closed-form sigmas against seeded draws of the kit's mismatch section within
+       3/sqrt(2N)
+   * - R6
+     - The kit's sf section gives a fast nfet and a slow pfet (fs the reverse), so the first
+       corner table ran the worst write and the worst read stability nowhere.
+     - write_time and read_snm could pass at the wrong corners
+     - fs at 1.62 V, -40 C for writes and sf at 1.62 V, 125 C for read stability, in the
+       locked corners.
+     - write and snm benches at every corner
+   * - R7
+     - Row 2's driver on row 0's predecode pair. A checkerboard written and read back returns
+       the aliased data, so words_ok stays 64.
+     - function rows blind to decoder faults
+     - The macro bench is a 128-cycle march (checkerboard ascending, read and invert
+       ascending, inverse read descending).
+     - macro bench; the planted patch tests/faults/aliased_wordline.patch run once at tt
+       (result below)
+   * - R8
+     - dout during a write at tt. The written column's mux half was on and the sense node fell
+       to 0.55 V, so the NAND latch took din.
+     - costs margin, read bench could lose its edge
+     - Mux halves are on only in a read of their column, the sense outputs are held low while
+       sae is low, and the output latch inputs are gated by sae.
+     - macro bench counts a word only if dout still holds it at the end of the write that
+       follows; read bench reads right after writing opposite data
+   * - R9
+     - CPU time. The macro bench at 20 to 35 minutes a corner exceeded the 30-minute default,
+       and a fault caught by the function row would rerun it at five corners.
+     - blocks the function rows by time-out
+     - minutes set on the macro bench from a measured run, planted faults aimed at short rows,
+       the estimator's long runs in make yield.
+     - measured bench wall times in the README
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Supply current in a write. With the unselected column of each pair held at vdd, each
+       half-selected cell draws its read current through the precharge PMOS for the whole
+       2.5 ns word-line pulse. The cell reads 144 uA at tt with its bitline at vdd (single-cell
+       run), so the 8 clamped columns cost about 140 uA averaged over a read and a write, far
+       beyond the budget's margin.
+     - blocks supply_current
+     - One precharge line for all 16 columns, released in every access, read or write. A
+       half-selected column then floats and its cell discharges one bitline at most once.
+     - power bench at tt (supply_current, bitline share printed)
+
+Review of the shared precharge line
+-----------------------------------
+
+The change above was reviewed by a reader who saw only the specification and the changed plan.
+The half-selected cell with a floating bitline held at every corner (the largest disturb,
+214 mV at ff, 125 C, comes while the bitline is still at vdd, as in a read), the bitlines are
+back at vdd by about 6.8 ns at ss, -40 C, and the 72 uA bitline entry was confirmed. Three
+faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The NMOS-only write driver leaves the high bitline of the written column floating, and
+       a cell holding opposite data pulls it to about 1.5 V before it flips. The budget left
+       out these 54 to 90 fC a write (3 to 5 uA).
+     - costs margin
+     - Budget entry raised to 77 uA. The power bench writes data opposite to what each word
+       holds, so this charge is in its figure.
+     - power bench at tt
+   * - C2
+     - The plan did not say when the shared line is released or where it rests. Released on
+       the request, it would leave only 0.3 ns before the word line at ss, and released through
+       a long idle period its bitlines would float and leak into a false split at ff, 125 C.
+     - costs margin
+     - The line is released by the clk-registered request itself (access_q, one flip-flop and
+       a buf_4), is cleared at 5.0 ns, and rests on (precharging) in idle cycles and in reset.
+     - read bench at ss; tests/sequencer_tb.sv checks pre_n in idle cycles and after reset
+   * - C3
+     - The data lines between the mux and the sense amplifier are restored only through the
+       read column's mux. If the select ended with the read slots, a read of the pair partner
+       would start on a false split of 0.27 to 0.46 V.
+     - costs margin
+     - The read select stays on from capture to the next capture, so the data lines are
+       precharged through it from 5 to 10 ns.
+     - read bench reads the pair partner right after a read of opposite data

@@ -1,0 +1,29 @@
+#!/bin/sh
+# Synthesises the sequencer to sky130_fd_sc_hd and writes its transistor netlist.
+set -eu
+
+cd "$(dirname "$0")/.."
+: "${PDK_ROOT:?PDK_ROOT must point at the PDK}"
+KIT=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
+LIB=$KIT/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+mkdir -p build
+
+# Clock inverters and buffers are kept for the instantiated clock tree, and the
+# lpflow and zero-drive cells are left out of the random logic.
+TMPDIR=/tmp yosys -q -l build/sequencer_synth.log -p "
+  read_liberty -lib $LIB
+  read_slang rtl/sequencer.sv
+  hierarchy -check -top sequencer
+  synth -top sequencer -flatten
+  dfflibmap -liberty $LIB
+  abc -liberty $LIB -dont_use *lpflow* -dont_use *_0 -dont_use *clkinv* -dont_use *clkbuf* -dont_use *dlygate* -dont_use *probe*
+  opt_clean -purge
+  check -assert -noinit
+  stat -liberty $LIB
+  write_verilog -noattr build/sequencer.v
+  write_json build/sequencer.json
+"
+
+python3 scripts/sequencer_spice.py --json build/sequencer.json \
+  --kit "$KIT/spice/sky130_fd_sc_hd.spice" \
+  --netlist build/sequencer.spice --cells build/kitcells.spice
