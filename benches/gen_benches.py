@@ -162,6 +162,22 @@ def clock_rise(cycle):
     return cycle + 2
 
 
+def access_checks(measured):
+    """access_ns of each (cycle, dout edge) pair: the slowest bit's 50% crossing after the clk rise."""
+    lines = ["meas tran vsupply find v(vdd) at=1n", "let threshold = vsupply / 2"]
+    for cycle, direction in measured:
+        lines.append(f"meas tran clk{cycle} when v(clk)=threshold rise={clock_rise(cycle)}")
+        names = []
+        for bit in range(BITS):
+            name = f"d{cycle}b{bit}"
+            lines.append(f"meas tran {name} when v(dout{bit})=threshold {direction}=1 td={edge(cycle):.3f}n")
+            names.append(f"({name} - clk{cycle})")
+        lines += worst(f"access{cycle}", names)
+        lines.append(f"let access_ns = access{cycle} * 1e9")
+        lines.append("print access_ns")
+    return lines
+
+
 def read_deck():
     far, other = 31, 30       # row 15, column 15 and its pair partner
     cycles = [("W", far, 0xFF), ("W", other, 0x00), ("R", far, 0xFF), ("W", far, 0x00),
@@ -170,18 +186,7 @@ def read_deck():
     saves = " ".join(f"v(dout{b})" for b in range(BITS))
 
     def control(stop):
-        lines = [f"save v(vdd) v(clk) {saves}", f"tran 100p {stop:.1f}n",
-                 "meas tran vsupply find v(vdd) at=1n", "let threshold = vsupply / 2"]
-        for cycle, direction in measured:
-            lines.append(f"meas tran clk{cycle} when v(clk)=threshold rise={clock_rise(cycle)}")
-            names = []
-            for bit in range(BITS):
-                name = f"d{cycle}b{bit}"
-                lines.append(f"meas tran {name} when v(dout{bit})=threshold {direction}=1 td={edge(cycle):.3f}n")
-                names.append(f"({name} - clk{cycle})")
-            lines += worst(f"access{cycle}", names)
-            lines.append(f"let access_ns = access{cycle} * 1e9")
-            lines.append("print access_ns")
+        lines = [f"save v(vdd) v(clk) {saves}", f"tran 100p {stop:.1f}n"] + access_checks(measured)
         return "\n".join(lines) + "\n" + read_checks(cycles, hold_after=False)
     return deck("Nunvex read access at the far row and column, after opposite data and after the pair partner",
                 cycles, control, initial={far: 0x5A, other: 0xA5})

@@ -24,15 +24,20 @@ First review of the plan
        against 260 uA.
      - blocks supply_current
      - Two slot flip-flops on phase_clk, phase_clk reaching the word-line, sense and write
-       paths only through clock gates, din registers clock-gated on reads. The per-half
-       precharge gates of this fix were later replaced (S1).
+       paths only through gates enabled in their slots, din registers clock-gated on reads.
+       The word-line gate opens in slot 1 of every cycle and the request is applied at the
+       second predecoder (row_en), so in an idle cycle the wl_en pulse still reaches the first
+       predecoder but no word line. The per-half precharge gates of this fix were later
+       replaced (S1).
      - power bench at tt, which prints the bitline share beside idd_ua
    * - R2
      - Read access at ss, 1.62 V, -40 C. Typical gate delays in the budget and a sense enable
        launched from a flip-flop gave 4.3 to 4.9 ns.
      - blocks read_access
-     - Word-line and sense-enable edges are phase_clk through one kit clock gate or AND gate
-       whose enable settles while the gate is blocked. Budget rebuilt from ss_n40C_1v60.
+     - Word-line and sense-enable edges are phase_clk through a NAND whose enable comes from
+       a kit latch (dlxtn) that is closed while the NAND passes the clock, then one gate that
+       merges the slots and the line driver. No flip-flop clock-to-output is in the path.
+       Budget rebuilt from ss_n40C_1v60. The read bench measures 3.49 ns at ss.
      - read bench at ss (read_access); flow_setup_slack once the flow is built (pending)
    * - R3
      - Read right after a write at ss. we_q fed a flip-flop clocked 1.25 ns later with
@@ -69,8 +74,10 @@ First review of the plan
      - function rows blind to decoder faults
      - The macro bench is a 128-cycle march (checkerboard ascending, read and invert
        ascending, inverse read descending).
-     - macro bench; the planted patch tests/faults/aliased_wordline.patch run once at tt
-       (result below)
+     - macro bench; the planted patch tests/faults/aliased_wordline.patch, run once at tt on
+       a copy (``signoff sim signoff/nunvex.toml macro --corner tt``, schematic), gave
+       words_ok = 60 of 64. Addresses 4 and 5 (row 2, whose word line never opens) read wrong
+       in both read passes.
    * - R8
      - dout during a write at tt. The written column's mux half was on and the sense node fell
        to 0.55 V, so the NAND latch took din.
@@ -85,7 +92,9 @@ First review of the plan
      - blocks the function rows by time-out
      - minutes set on the macro bench from a measured run, planted faults aimed at short rows,
        the estimator's long runs in make yield.
-     - measured bench wall times in the README
+     - measured bench wall times in the README. In a whole ``signoff run`` on 8 cores the
+       macro bench took 26 to 31 minutes a corner (schematic) against its 60-minute limit, and
+       the whole run 31 minutes.
 
 Second review of the plan
 -------------------------
