@@ -54,23 +54,23 @@ extracted column are held to the schematic for now, with estimated wire loads.
 Read access is the worst of three reads (a 0, a 1 and the pair partner). The bitlines take
 66.2 uA of the 237.8 uA supply current at tt (27.8%). The read access stretch goal of 3.5 ns is
 met at every corner on the schematic, by 0.01 ns at ss. The model, the logic bench, the
-OpenROAD flow and the layout are not built yet; `signoff/pending` lists them.
+OpenROAD flow and the layout are not built yet, and `signoff/pending` lists them.
 
-Wall time of each bench at each corner, from the same run on 8 cores with the corners side by
-side (seconds):
+Wall time of each bench at each corner in seconds, from `.ci/run` on a clean clone (8 cores,
+the corners side by side):
 
 | bench | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|
-| macro | 1678 | 1836 | 1710 | 1820 | 1561 |
-| read | 150 | 169 | 150 | 182 | 132 |
-| write | 116 | 108 | 103 | 145 | 100 |
-| power | 336 | | | | |
-| split (21 runs at 125 C) | | 8 to 11 each | | | |
+| macro | 1513 | 1637 | 1499 | 1657 | 1429 |
+| read | 126 | 145 | 138 | 163 | 121 |
+| write | 103 | 102 | 95 | 116 | 85 |
+| power | 319 | | | | |
+| split (21 runs at 125 C) | | 7 to 9 each | | | |
 | snm | 1 or less at every corner | | | | |
-| is_write (2 workers) | | 353 | | | |
-| is_snm (2 workers) | | | 331 | | |
+| is_write (2 workers) | | 310 | | | |
+| is_snm (2 workers) | | | 288 | | |
 
-The whole `signoff run` took 1839 s.
+The whole of `.ci/run` took 1703 s, of which `signoff run` took 1658 s and pytest 28 s.
 
 ## Use
 
