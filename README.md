@@ -83,7 +83,7 @@ sequencer and writes its transistor netlist there.
 |---|---|
 | `make macro` | the main job: set-up, then the whole macro's 128-cycle march at tt (about 25 minutes on one core) |
 | `make check` | set-up, the tests (pytest), `signoff run` on every configuration in `signoff/`, then the open items |
-| `make yield` | the long estimator run, 20,000 samples a region, written to `doc/yield_results.rst` |
+| `make yield` | the long estimator run, 20,000 samples a region, written to `doc/yield_results.rst` (not run yet) |
 
 `.ci/run` installs what is missing and calls `make check`. The last line of a `signoff run` is
 its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
