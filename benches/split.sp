@@ -1,7 +1,7 @@
 * Nunvex bitline split and read through one bit pair
 
-.include cells/column.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/column.spice
+.include ../build/kitcells.spice
 
 * supplies
 Vdd   vdd   0 {vdd}
