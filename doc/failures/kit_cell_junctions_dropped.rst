@@ -1,0 +1,21 @@
+Kit cells simulated without junction areas
+==========================================
+
+The kit's standard-cell netlists carry no ad, as, pd or ps, so
+``scripts/sequencer_spice.py`` writes ``build/kitcells.spice`` with an
+estimate for every device, and the macro-level decks include it. ``signoff``
+supplies the kit cells itself and drops a deck's own copies, so in every
+signoff run the sequencer, the bench drivers and the dout load flip-flops run
+with zero junction capacitance. The included file only serves plain ngspice
+runs.
+
+The power deck at tt, run by plain ngspice with ``build/kitcells.spice`` in
+place of signoff's copies (same models, options and seed), gave 249.4 uA and
+a bitline share of 65.7 uA, against 237.8 uA and 66.2 uA in the signoff run.
+The supply current row is therefore about 12 uA short of the circuit with its
+junctions, which leaves 10.6 uA of the 260 uA limit. The timing benches will
+be a little slow by the same cause.
+
+There is no fix in signoff's flow yet. The item is listed in
+``signoff/pending`` under kit_cell_junctions, and the plain ngspice run
+stands in for it.

@@ -56,6 +56,12 @@ Read access is the worst of three reads (a 0, a 1 and the pair partner). The bit
 met at every corner on the schematic, by 0.01 ns at ss. The model, the logic bench, the
 OpenROAD flow and the layout are not built yet, and `signoff/pending` lists them.
 
+signoff simulates the kit's standard cells (the sequencer, the bench drivers and the dout loads)
+from the kit's own netlists, which have no junction areas. The same power deck run by plain
+ngspice with the estimated junctions of `build/kitcells.spice` gives 249.4 uA at tt (schematic),
+so the supply current above is about 12 uA low. `doc/failures/kit_cell_junctions_dropped.rst`
+gives the details.
+
 Wall time of each bench at each corner in seconds, from `.ci/run` on a clean clone (8 cores,
 the corners side by side):
 
