@@ -16,7 +16,7 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build/sequencer.spice build/kitcells.spice &: rtl/sequencer.sv scripts/synth_sequencer.sh scripts/sequencer_spice.py
+build/sequencer.spice build/kitcells.spice &: rtl/sequencer.sv scripts/synth_sequencer.sh scripts/sequencer_spice.py yieldest/kit.py
 	scripts/synth_sequencer.sh
 
 netlists:

@@ -5,6 +5,10 @@ import argparse
 import json
 import re
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from yieldest.kit import KitError, subcircuit  # noqa: E402
 
 PORTS = (
     ["clk", "phase_clk", "rst_n", "ce", "we"]
@@ -44,23 +48,6 @@ def verilog_bit(spice_port):
 
 def fail(message):
     sys.exit(f"sequencer_spice: {message}")
-
-
-def read_kit(path):
-    """Every subcircuit of the kit's file, by name, as its list of lines."""
-    cells = {}
-    current = None
-    with open(path) as kit:
-        for line in kit:
-            line = line.rstrip("\n")
-            if line.lower().startswith(".subckt"):
-                current = line.split()[1]
-                cells[current] = [line]
-            elif current is not None:
-                cells[current].append(line)
-                if line.lower().startswith(".ends"):
-                    current = None
-    return cells
 
 
 def microns(value):
@@ -161,8 +148,17 @@ def main():
     if "sequencer" not in design["modules"]:
         fail("no module sequencer in the JSON netlist")
     module = design["modules"]["sequencer"]
-    kit = read_kit(args.kit)
     names = net_names(module)
+    kit = {}
+
+    def kit_cell(kind, missing):
+        """The kit's subcircuit lines, continuations joined and comments dropped."""
+        if kind not in kit:
+            try:
+                kit[kind] = subcircuit(args.kit, kind)
+            except KitError:
+                fail(missing)
+        return kit[kind]
 
     def node(bit):
         if bit == "0":
@@ -177,12 +173,10 @@ def main():
     instances = []
     for name, cell in sorted(module["cells"].items()):
         kind = cell["type"]
-        if kind not in kit:
-            fail(f"cell {name} is {kind}, which is not a kit subcircuit")
         if kind not in used:
             used.append(kind)
         connections = cell["connections"]
-        pins = kit[kind][0].split()[2:]
+        pins = kit_cell(kind, f"cell {name} is {kind}, which is not a kit subcircuit")[0].split()[2:]
         nodes = []
         for pin in pins:
             if pin in SUPPLY:
@@ -220,10 +214,8 @@ def main():
         cells.write("* Junctions added to every transistor: ad=as=0.29*W um2 and pd=ps=2*(W+0.29) um,\n")
         cells.write("* halved on a net where two or more devices of the same type meet (shared diffusion).\n")
         for kind in everything:
-            if kind not in kit:
-                fail(f"the kit has no {kind}")
             cells.write("\n")
-            for line in with_junctions(kit[kind]):
+            for line in with_junctions(kit_cell(kind, f"the kit has no {kind}")):
                 cells.write(line + "\n")
 
     for kind in used:
