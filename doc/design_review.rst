@@ -93,8 +93,8 @@ First review of the plan
      - minutes set on the macro bench from a measured run, planted faults aimed at short rows,
        the estimator's long runs in make yield.
      - measured bench wall times in the README. In ``.ci/run`` on 8 cores the macro bench
-       took 24 to 28 minutes a corner (schematic) against its 60-minute limit, and the whole
-       of CI 28 minutes.
+       took 23 to 28 minutes a corner (schematic) against its 60-minute limit, and the whole
+       of CI 29 minutes.
 
 Second review of the plan
 -------------------------

@@ -62,21 +62,22 @@ ngspice with the estimated junctions of `build/kitcells.spice` gives 249.4 uA at
 so the supply current above is about 12 uA low. `doc/failures/kit_cell_junctions_dropped.rst`
 gives the details.
 
-Wall time of each bench at each corner in seconds, from `.ci/run` on a clean clone (8 cores,
-the corners side by side):
+Wall time of each bench at each corner in seconds, from the last `.ci/run` on a clean clone
+(8 cores, the corners side by side), which gave the figures of the table above:
 
 | bench | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|
-| macro | 1513 | 1637 | 1499 | 1657 | 1429 |
-| read | 126 | 145 | 138 | 163 | 121 |
-| write | 103 | 102 | 95 | 116 | 85 |
-| power | 319 | | | | |
-| split (21 runs at 125 C) | | 7 to 9 each | | | |
+| macro | 1504 | 1667 | 1503 | 1610 | 1399 |
+| read | 123 | 134 | 126 | 142 | 110 |
+| write | 92 | 96 | 96 | 117 | 91 |
+| power | 345 | | | | |
+| split (21 runs at 125 C) | | 7 to 10 each | | | |
 | snm | 1 or less at every corner | | | | |
-| is_write (2 workers) | | 310 | | | |
-| is_snm (2 workers) | | | 288 | | |
+| is_write (2 workers) | | 331 | | | |
+| is_snm (2 workers) | | | 316 | | |
 
-The whole of `.ci/run` took 1703 s, of which `signoff run` took 1658 s and pytest 28 s.
+The whole of `.ci/run` took 1711 s, of which the spec checks of `signoff run` took 1668 s and
+pytest 23 s.
 
 ## Use
 
