@@ -5,9 +5,25 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists same-netlists macro check test signoff yield clean
+.PHONY: all setup layout pictures netlists same-netlists macro check test signoff yield clean
 
-all: setup build/sequencer.spice
+all: setup build/sequencer.spice layout
+
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS)
+
+# each script draws its cell from the kit's device generators and writes build/gds/CELL.gds
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	$(MAGIC) $< </dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	@test -s $@ || { echo "$< wrote no $@"; exit 1; }
+
+# the layout pictures in doc/ are committed, so rebuild them after a layout change
+pictures: layout
+	klayout -zz -r scripts/layout_png.py -rd gds=build/gds/column.gds -rd png=doc/column_layout.png
+	klayout -zz -r scripts/layout_png.py -rd gds=build/gds/sense_amp.gds -rd png=doc/sense_amp_layout.png
 
 setup: $(VENV)/.done
 

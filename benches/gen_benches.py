@@ -86,6 +86,12 @@ def includes():
             ".include ../cells/column.spice\n.include ../cells/array.spice\n.include ../cells/macro.spice\n")
 
 
+def cell_net(column, row, net):
+    """A net inside a bitcell of the array. The column is simulated extracted, where signoff keeps the
+    schematic's net names flat (xr0/q becomes xr0_q), and rewrites only paths into an instance of the deck itself."""
+    return f"xdut.xarray.xc{column}.xr{row}_{net}"
+
+
 def initial_state(words):
     """Start every cell in a definite state, because a symmetric cell left to the operating point sits metastable."""
     text = "\n* cell start states\n"
@@ -95,7 +101,7 @@ def initial_state(words):
         for bit in range(BITS):
             column = 2 * bit + half
             value = (words.get(address, 0) >> bit) & 1
-            text += f" v(xdut.xarray.xc{column}.xr{row}.q)={{{value}*vdd}}"
+            text += f" v({cell_net(column, row, 'q')})={{{value}*vdd}}"
         text += "\n"
     return text
 
@@ -121,10 +127,12 @@ def read_checks(cycles, hold_after=True):
     return "\n".join(lines) + "\n"
 
 
-def deck(title, cycles, control, initial=None):
+def deck(title, cycles, control, initial=None, options=None):
     text = f"* {title}\n" + HEADER + includes() + dut() + stimulus(cycles)
     if initial is not None:
         text += initial_state(initial)
+    if options is not None:
+        text += f"\n.options {options}\n"
     stop = edge(len(cycles)) + 1.0
     text += "\n.control\nset num_threads=1\n"
     text += control(stop)
@@ -145,10 +153,14 @@ def macro_deck():
     cycles = march()
     saves = " ".join(f"v(dout{b})" for b in range(BITS))
 
+    # words_ok only asks whether each word reads back, so the march runs at reltol 3e-3 and
+    # trtol 20 with steps up to 1 ns, which takes a third off its time on the extracted core.
+    # Its 768 dout samples came out within 0.1 uV of a run in the default setting at tt.
+    # Timing figures come from the read and write benches, which keep the default tolerance.
     def control(stop):
-        return (f"save v(vdd) {saves}\ntran 100p {stop:.1f}n\n" + read_checks(cycles))
+        return (f"save v(vdd) {saves}\ntran 100p {stop:.1f}n 0 1n\n" + read_checks(cycles))
     return deck("Nunvex macro, 128-cycle march at 100 MHz", cycles, control,
-                initial={a: 0x5A if a % 3 else 0xA5 for a in range(32)})
+                initial={a: 0x5A if a % 3 else 0xA5 for a in range(32)}, options="reltol=3e-3 trtol=20")
 
 
 def worst(name, values):
@@ -180,31 +192,34 @@ def access_checks(measured):
 
 def read_deck():
     far, other = 31, 30       # row 15, column 15 and its pair partner
-    cycles = [("W", far, 0xFF), ("W", other, 0x00), ("R", far, 0xFF), ("W", far, 0x00),
-              ("R", far, 0x00), ("W", far, 0xFF), ("R", far, 0xFF), ("R", other, 0x00)]
-    measured = ((4, "fall"), (6, "rise"), (7, "fall"))
+
+    # The cells start holding their data, so the first read only sets dout for the measured ones.
+    cycles = [("R", far, 0xFF), ("W", far, 0x00), ("R", far, 0x00), ("W", far, 0xFF),
+              ("R", far, 0xFF), ("R", other, 0x00)]
+    measured = ((2, "fall"), (4, "rise"), (5, "fall"))
     saves = " ".join(f"v(dout{b})" for b in range(BITS))
 
     def control(stop):
         lines = [f"save v(vdd) v(clk) {saves}", f"tran 100p {stop:.1f}n"] + access_checks(measured)
         return "\n".join(lines) + "\n" + read_checks(cycles, hold_after=False)
     return deck("Nunvex read access at the far row and column, after opposite data and after the pair partner",
-                cycles, control, initial={far: 0x5A, other: 0xA5})
+                cycles, control, initial={far: 0xFF, other: 0x00})
 
 
 def write_deck():
     near, far = 0, 1          # row 0, columns 0 (bit 0) and 15 (bit 7)
     cycles = [("W", near, 0xFF), ("W", far, 0xFF), ("W", near, 0x00), ("W", far, 0x00)]
-    cell = {near: "xdut.xarray.xc0.xr0", far: "xdut.xarray.xc15.xr0"}
+    cell = {near: (0, 0), far: (15, 0)}
 
     def control(stop):
-        lines = [f"save v(vdd) v(xdut.wl0) " + " ".join(f"v({c}.q) v({c}.qb)" for c in cell.values()),
+        lines = [f"save v(vdd) v(xdut.wl0) " + " ".join(f"v({cell_net(*c, 'q')}) v({cell_net(*c, 'qb')})"
+                                                         for c in cell.values()),
                  f"tran 50p {stop:.1f}n",
                  "meas tran vsupply find v(vdd) at=1n", "let threshold = vsupply / 2"]
         for cycle, (op, address, data) in enumerate(cycles):
-            node = cell[address]
+            q, qb = (cell_net(*cell[address], net) for net in ("q", "qb"))
             lines.append(f"meas tran wl{cycle} when v(xdut.wl0)=threshold rise=1 td={edge(cycle):.3f}n")
-            lines.append(f"meas tran flip{cycle} when v({node}.q)=v({node}.qb) cross=1 td={edge(cycle):.3f}n")
+            lines.append(f"meas tran flip{cycle} when v({q})=v({qb}) cross=1 td={edge(cycle):.3f}n")
             lines.append(f"let write_ns = (flip{cycle} - wl{cycle}) * 1e9")
             lines.append("print write_ns")
         return "\n".join(lines) + "\n"
@@ -219,19 +234,14 @@ def power_deck():
         data = 0x55 ^ (0xFF if pair % 2 else 0x00)
         cycles += [("W", address, data), ("R", address, data)]
     saves = " ".join(f"v(dout{b})" for b in range(BITS))
-    pullups = [f"@m.xdut.xarray.xc{c}.xpre.{d}.msky130_fd_pr__pfet_01v8[id]"
-               for c in range(16) for d in ("xpbl", "xpblb")]
 
+    # The bitline share is not measured here: the extracted column's devices are renumbered, so the
+    # precharge pull-ups have no fixed name. scripts/bitline_share.py reruns this deck once to find it.
     def control(stop):
         start, end = edge(0), edge(len(cycles))
-        lines = [f"save v(vdd) i(vdd) {saves} " + " ".join(pullups), f"tran 100p {stop:.1f}n",
+        lines = [f"save v(vdd) i(vdd) {saves}", f"tran 100p {stop:.1f}n",
                  f"meas tran supply avg i(vdd) from={start:.3f}n to={end:.3f}n",
-                 "let idd_ua = -supply * 1e6", "print idd_ua", "let bitline = 0"]
-        for number, pullup in enumerate(pullups):
-            lines.append(f"meas tran pullup{number} avg {pullup} from={start:.3f}n to={end:.3f}n")
-            lines.append(f"let bitline = bitline + pullup{number}")
-        lines += ["let bitline_ua = abs(bitline) * 1e6", "print bitline_ua",
-                  "let bitline_share_pct = 100 * bitline_ua / idd_ua", "print bitline_share_pct"]
+                 "let idd_ua = -supply * 1e6", "print idd_ua"]
         return "\n".join(lines) + "\n" + read_checks(cycles, hold_after=False)
     # every write lands on opposite data, so the undriven bitline of the written column is paid for too
     initial = {address: data ^ 0xFF for op, address, data in cycles if op == "W"}

@@ -52,8 +52,8 @@ Xds1n sel1    0 0 bench bench sel1_n sky130_fd_sc_hd__inv_2
 * idle rows, write drivers and the load flip-flop clock are held low
 Xdoff bench   0 0 bench bench off    sky130_fd_sc_hd__inv_4
 
-* the 14 other columns of the row, 28 access gates at about 0.8 fF and 20 um of metal
-Cwl wl0 0 25f
+* the 14 other columns of the row, 28 access gates at about 0.8 fF and 1.43 fF of extracted word line each
+Cwl wl0 0 42f
 
 * bit pair
 Xc0 bl0 blb0 wl0 off off off off off off off off off off off off off off off
@@ -61,9 +61,9 @@ Xc0 bl0 blb0 wl0 off off off off off off off off off off off off off off off
 Xc1 bl1 blb1 wl0 off off off off off off off off off off off off off off off
 + pre_n sel1 sel1_n off off off dl dlb vdd 0 column
 
-* data lines, about 12 um of metal to the sense amplifier
-Cdl  dl  0 1.8f
-Cdlb dlb 0 1.8f
+* data lines, one column pitch and 10 um of metal to the sense amplifier
+Cdl  dl  0 2.2f
+Cdlb dlb 0 2.2f
 
 Xsa  dl dlb sae out out_n vdd 0 sense_amp
 Xol  out out_n sae dout vdd 0 output_latch

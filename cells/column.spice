@@ -26,8 +26,4 @@ Xr15 bl blb wl15 vdd vss bitcell
 * write driver and mux half at the bottom, next to row 15
 Xwd  bl blb wen d d_n vss write_driver
 Xmux bl blb dl dlb sel sel_n vdd vss column_mux
-
-* bitline metal, 65 um at 0.15 fF/um each
-Cbl  bl  vss 9.75f
-Cblb blb vss 9.75f
 .ends column

@@ -5,7 +5,7 @@
 Xisl  s  sae dl  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xislb sb sae dlb vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* latch pair at 2/0.3 um sets the offset, 8.1 mV sigma in 40 mismatch samples at tt
+* latch pair at 2/0.3 um sets the offset, 8.5 mV sigma in 40 mismatch samples at tt, extracted
 Xnl  s  sb tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.29 pd=4.58 ps=2.29
 Xnlb sb s  tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.29 pd=4.58 ps=2.29
 
@@ -13,7 +13,7 @@ Xnlb sb s  tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.29 pd=4.58 
 Xpl  s  sb vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.145 pd=2.58 ps=1.29
 Xplb sb s  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.145 pd=2.58 ps=1.29
 
-* tail at 2 um gives a decision within 0.16 ns of sae at ss, -40 C
+* tail at 2 um gives a decision within 0.30 ns of sae at ss, -40 C, extracted
 Xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 
 * The outputs are NOR gates with sae_n, because s and sb follow the data lines down to about

@@ -161,3 +161,74 @@ faults were shown.
      - The read select stays on from capture to the next capture, so the data lines are
        precharged through it from 5 to 10 ns.
      - read bench reads the pair partner right after a read of opposite data
+
+Review of the work plan for the drawn core
+------------------------------------------
+
+The plan for drawing the column and the sense amplifier, and for the model, logic and datasheet
+that follow, was reviewed by a reader who saw the specification, the plan and the project as it
+stood. Findings P1 and P3 to P7 concern the drawn core. P2 concerns the model and is answered
+with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - CPU. The benches took about 10,600 CPU seconds on the schematic, and the drawn core, the
+       offset samples, the model and the flow add more, so CI would pass its 120 minutes on a
+       2-core machine. The read access figure at ss was 84 ps slow in CI's setting, ten times
+       the margin by which the stretch was met.
+     - blocks landing on a small machine
+     - A CPU ledger (``doc/cpu_ledger.rst``) of every CI bench. The march runs at reltol 3e-3,
+       trtol 20 and 1 ns steps, the read deck drops the cycles that no figure reads, the
+       estimator rows take 400 and 300 samples a region, and the sense amplifier's extreme
+       corners 20 samples. The numerical error of read access is measured at every corner
+       (``doc/access_convergence.rst``) and quoted beside the figure.
+     - LEDGER_COVER
+   * - P3
+     - A planted fault in a drawn block's schematic leaves its extraction unchanged, and a layout
+       patch without a rebuild leaves the clean GDS in place, so such faults cannot be caught.
+     - faults reported as not caught
+     - The layout fault (``tests/faults/sense_amp_cross_coupling.patch``, one latch finger's gate
+       tied to its own drain) patches the Magic script and has ``make -B
+       build/gds/sense_amp.gds`` as its build. The model's fault comes with the model.
+     - faults check of ``signoff run signoff/sense_amp.toml`` (caught by LVS)
+   * - P4
+     - Crossings of the supply and temperature ranges run only on the schematic before the
+       extraction changes every timing figure.
+     - timing rows unjudged at the crossings
+     - The cell's crossings first (snm bench), then read, write and split on the extracted core at
+       the same seven crossings.
+     - ``doc/crossings.rst``, with each run's command
+   * - P5
+     - Once drawn, the array's word-line and control-line estimates would count the wire inside
+       the column twice, and the schematic without its bitline capacitors no longer gives
+       figures with estimated wire loads.
+     - access counted slow, schematic figures optimistic
+     - ``scripts/gen_netlists.py`` keeps only the wire outside the drawn column, at the drawn
+       4.8 um by 2.2 um pitch. The README's schematic column keeps the figures of the last run
+       with estimated wire loads and names it.
+     - README results table; ``doc/layout.rst`` gives the drawn height and the extracted
+       bitline capacitance beside the 9.75 fF estimate
+   * - P6
+     - Supply current. Every bitline swings fully in each access, and the row had 22 uA of margin
+       on the schematic before the real column capacitance.
+     - risks supply_current
+     - The extracted core gave 269.6 uA. The precharge (0.5 um pull-ups, 0.42 um equaliser)
+       and the write driver (1 um) were narrowed to what their timing needs, which gives
+       256.3 uA (``doc/failures/supply_current_extracted.rst``). The access scheme is
+       unchanged. The routed sequencer's netlist comes with the flow.
+     - power bench at tt (supply_current); bitline share by ``scripts/bitline_share.py``
+   * - P7
+     - Layout, extraction, the power rerun, the long yield run and CI in series take more than
+       the time available.
+     - the drawn core does not land
+     - The ledger, the offset bench, the yield run at 3,000 samples a region and the cell's
+       crossings ran beside the layout of the two blocks.
+     - ``doc/yield_results.rst`` (80.5 minutes on 2 workers) and this landing

@@ -5,6 +5,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.special import betainc
 from scipy.stats import norm
 
 
@@ -42,6 +43,13 @@ def sphere(aim, found, count, rng, factor=1.1):
     limit = 2 * math.degrees(math.acos(1 / factor))
     return SphereCheck(aim.region, radius, count, int(len(failed)), int(np.sum(angles > limit)),
                        float(angles.max()) if len(angles) else 0.0)
+
+
+def cone_fraction(dimension, factor=1.1):
+    """Share of a sphere of radius factor * beta that lies beyond a flat limit surface at beta."""
+    if dimension < 2 or factor <= 1:
+        raise ValueError("the sphere needs two or more dimensions and a radius beyond beta")
+    return float(betainc((dimension - 1) / 2, 0.5, 1 - 1 / factor ** 2) / 2)
 
 
 @dataclass
@@ -82,3 +90,11 @@ def extrapolations(draws):
     cell = gaussian_tail("smaller eye", np.minimum(eye_q0, eye_q1))
     eyes = [gaussian_tail("eye_q0", eye_q0), gaussian_tail("eye_q1", eye_q1)]
     return cell, eyes
+
+
+def decades_apart(extrapolated, sampled):
+    """Signed log10 of the Gaussian extrapolation over the importance-sampled failure
+    probability. Below zero the Gaussian counts fewer failures, so it overstates yield."""
+    if not (extrapolated > 0 and sampled > 0) or not (math.isfinite(extrapolated) and math.isfinite(sampled)):
+        raise ValueError("both failure probabilities must be positive and finite")
+    return math.log10(extrapolated) - math.log10(sampled)

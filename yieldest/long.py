@@ -42,7 +42,8 @@ def region_job(mode, corner, index, arguments, folder):
                 draws = checks.ordinary(lambda point: worker.margins(point * aim.sigma), share,
                                         len(aim.devices), estimator.rng(arguments.seed, index, estimator.ORDINARY))
         print(f"{mode} {corner['name']} {region}: beta {result.found.beta:.3f}, p_fail {result.estimate.p_fail:.3e}, "
-              f"{time.monotonic() - started:.0f} s", flush=True)
+              f"rel_error {result.estimate.rel_error:.3f}, sphere {sphere.failures} of {sphere.samples} failed "
+              f"({sphere.unexplained} unexplained), {time.monotonic() - started:.0f} s", flush=True)
         return result, sphere, draws, time.monotonic() - started
     return run
 
@@ -71,6 +72,13 @@ def _revision():
     except (OSError, subprocess.TimeoutExpired):
         return "unknown"
     return found.stdout.strip() or "a tree with no commit yet"
+
+
+def _decades(extrapolated, sampled):
+    try:
+        return f"{checks.decades_apart(extrapolated, sampled):+.2f}"
+    except ValueError:
+        return "undefined (a zero estimate)"
 
 
 def document(runs, arguments, command, seconds):
@@ -110,8 +118,11 @@ def document(runs, arguments, command, seconds):
                   f"(relative error {worst.rel_error:.3f}).", ""]
         sphere_rows = [[run["corner"]["name"], sphere.region, f"{sphere.radius:.3f}", sphere.samples, sphere.failures,
                         sphere.unexplained, f"{sphere.widest_angle_deg:.1f}" if sphere.failures else ""] for run in chosen for sphere in run["spheres"]]
+        share = checks.cone_fraction(len(chosen[0]["results"][0].devices))
         lines += ["On the sphere, a failure is unexplained when it lies more than twice the flat-surface "
-                  "cone angle from its region's failure point.", ""]
+                  "cone angle from its region's failure point. A further region as likely as the one found "
+                  f"would hold {100 * share:.2f}% of the sphere, which is about {share * arguments.sphere:.1f} of "
+                  f"the {arguments.sphere} points, so it would show up as unexplained failures.", ""]
         lines += _table(["corner", "region", "radius", "samples", "failures", "unexplained", "widest angle (deg)"],
                         sphere_rows)
         if mode == "snm":
@@ -121,27 +132,31 @@ def document(runs, arguments, command, seconds):
                     continue
                 cell, eyes = run["extrapolation"]
                 by_eyes = sum(eye.p_fail for eye in eyes)
+                sampled = run["total"].p_fail
                 rows.append([run["corner"]["name"], cell.samples, f"{cell.mean * 1e3:.1f}", f"{cell.deviation * 1e3:.1f}",
-                             f"{cell.p_fail:.3e}", f"{by_eyes:.3e}", f"{run['total'].p_fail:.3e}"])
+                             f"{cell.p_fail:.3e}", _decades(cell.p_fail, sampled), f"{by_eyes:.3e}",
+                             _decades(by_eyes, sampled), f"{sampled:.3e}"])
             if rows:
                 lines += ["The ordinary Monte Carlo fits a Gaussian to the smaller eye of each cell, and "
                           "separately to each eye with the two tails added. Both extrapolations are printed "
-                          "beside the importance-sampled figure.", ""]
-                lines += _table(["corner", "cells", "mean (mV)", "sigma (mV)", "Gaussian, smaller eye",
-                                 "Gaussian, each eye", "importance sampled"], rows)
+                          "beside the importance-sampled figure, each with the signed factor between them in "
+                          "decades (log10 of the Gaussian over the importance-sampled probability). A negative "
+                          "factor means that the Gaussian counts fewer failures, so it overstates the yield.", ""]
+                lines += _table(["corner", "cells", "mean (mV)", "sigma (mV)", "Gaussian, smaller eye", "decades",
+                                 "Gaussian, each eye", "decades", "importance sampled"], rows)
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m yieldest.long")
     parser.add_argument("--out", required=True, type=Path)
-    parser.add_argument("--samples", type=int, default=20000, help="shifted samples a region")
-    parser.add_argument("--sphere", type=int, default=6500, help="sphere points a region")
+    parser.add_argument("--samples", type=int, default=3000, help="shifted samples a region")
+    parser.add_argument("--sphere", type=int, default=3000, help="sphere points a region")
     parser.add_argument("--mc", type=int, default=2000, help="ordinary Monte Carlo cells a read corner")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--write-corners", default="ss,fs")
-    parser.add_argument("--snm-corners", default="ff,sf")
+    parser.add_argument("--write-corners", default="ss")
+    parser.add_argument("--snm-corners", default="ff")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "yield")
     arguments = parser.parse_args(argv)
     arguments.modes = ("write", "snm")
@@ -169,8 +184,10 @@ def main(argv=None):
                   f"{total.samples} samples, beta {min(result.found.beta for result in run['results']):.3f}")
             if run["extrapolation"]:
                 cell, eyes = run["extrapolation"]
-                print(f"snm {name}: Gaussian extrapolation {cell.p_fail:.3e} (smaller eye), "
-                      f"{sum(eye.p_fail for eye in eyes):.3e} (each eye), importance sampled {total.p_fail:.3e}")
+                by_eyes = sum(eye.p_fail for eye in eyes)
+                print(f"snm {name}: Gaussian extrapolation {cell.p_fail:.3e} (smaller eye, "
+                      f"{_decades(cell.p_fail, total.p_fail)} decades), {by_eyes:.3e} (each eye, "
+                      f"{_decades(by_eyes, total.p_fail)} decades), importance sampled {total.p_fail:.3e}")
         text = document(runs, arguments, command, time.monotonic() - started)
     except Exception as error:
         print(f"error: {type(error).__name__}: {error}", file=sys.stderr)

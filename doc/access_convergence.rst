@@ -1,0 +1,93 @@
+Numerical error of the read access figure
+=========================================
+
+The read bench measures access (clk at 50% to the slowest dout bit at 50%) on three reads
+of the far row and column: a 0 after writing 1, a 1 after writing 0, and the pair partner.
+CI runs it with signoff's settings, which are ngspice's default tolerances (reltol 1e-3) and
+the deck's ``tran 100p 101.0n``, so no step is longer than 100 ps. Because the stretch goal of
+3.5 ns is met at ss by only a few picoseconds in that setting, we ran the same deck once more
+at each corner with the time step and the tolerance tightened until the figure stopped
+moving, to know how much of it is numerical error.
+
+Runs
+----
+
+Every figure below is from the schematic with estimated wire loads.
+
+The CI setting is the plain design run, which also leaves the deck that signoff wrote and
+its log in ``build/signoff/nunvex.sim.read/spec/read/CORNER/``::
+
+    signoff sim signoff/nunvex.toml read --corner CORNER
+
+The converged run is plain ngspice on a copy of that folder (``run.sp`` and ``cells.spice``,
+with signoff's ``.spiceinit``, which sets ``num_threads=1``). In the copy the ``tran`` line
+gets a 20 ps maximum step and a line ``.options reltol=1e-4`` is added before ``.control``.
+Nothing else in the deck changes, and ``benches/read.sp`` stays as it is::
+
+    sed -e 's/^tran 100p 101.0n$/tran 100p 101.0n 0 20p/' \
+        -e '/^\.control/i .options reltol=1e-4' run.sp > converged/run.sp
+    cd converged && ngspice -b run.sp
+
+To check that the converged setting has really converged, ss was run once more with a 10 ps
+maximum step and reltol 1e-5. It gave 3.4046 ns against 3.4070 ns, so the converged figures
+below are within about 3 ps of the limit.
+
+Results
+-------
+
+Access is the worst of the three reads. Margins are the limit less the figure, for the
+specification's 4.5 ns row and the 3.5 ns stretch goal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CI setting (ns)
+     - converged (ns)
+     - CI less converged (ps)
+     - margin to 4.5 ns, CI / converged (ns)
+     - margin to 3.5 ns, CI / converged (ps)
+   * - tt
+     - 3.126
+     - 3.079
+     - 46
+     - 1.374 / 1.421
+     - 374 / 421
+   * - ss
+     - 3.491
+     - 3.407
+     - 84
+     - 1.009 / 1.093
+     - 9 / 93
+   * - ff
+     - 2.988
+     - 2.965
+     - 22
+     - 1.512 / 1.535
+     - 512 / 535
+   * - fs
+     - 3.251
+     - 3.208
+     - 43
+     - 1.249 / 1.292
+     - 249 / 292
+   * - sf
+     - 3.250
+     - 3.193
+     - 58
+     - 1.250 / 1.307
+     - 250 / 307
+
+In both settings and at every corner the slowest of the three reads is the 1 read after
+writing 0 (the second measured read). At ss the three reads give 3.399, 3.491 and 3.398 ns in
+the CI setting and 3.369, 3.407 and 3.368 ns converged.
+
+The CI setting is slow by 22 to 84 ps, so it errs on the safe side at every corner. The
+error is largest at ss, where the edges are slowest, and it is ten times the 9 ps by which
+the stretch goal is met there in CI. The converged margin to the stretch goal at ss is 93 ps.
+The 4.5 ns row keeps about 1 ns at every corner in either setting.
+
+The converged runs took 320 to 370 s of CPU each against 125 to 190 s for the CI setting
+(the ss check at 10 ps and reltol 1e-5 took 690 s), so CI keeps its setting and this table
+gives the size of its error. It must be redone once the extracted core replaces the
+schematic in the read bench.

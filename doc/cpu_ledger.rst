@@ -1,0 +1,285 @@
+CPU ledger of CI
+================
+
+CI (``.ci/run``, which calls ``make check``) must finish within 120 minutes on a machine with
+only 2 cores. Every bench runs single-threaded, so the sum of the CPU seconds of every bench
+that CI runs must stay at most 12,000 s. This ledger adds them up for the project as it
+stands, where every figure comes from the schematic, and projects what the drawn core, the
+model, the logic and the flow will add.
+
+Benches that CI runs now
+------------------------
+
+The macro bench is counted by its wall times from the last ``.ci/run`` on 8 cores. Each
+corner there was one single-threaded ngspice run, so its wall time is its CPU time. Every
+other row was measured as user plus system seconds by ``/usr/bin/time -f '%U %S'`` around
+``signoff sim signoff/nunvex.toml BENCH --corner CORNER`` (with ``--at temp=125`` and
+``--samples 0`` or ``--samples 20`` for split), on the same 8-core machine while other jobs
+ran on it, so these figures read up to a third above the CI run's wall times for the same
+benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corners
+     - runs
+     - CPU s per run
+     - CPU s
+     - source
+   * - macro
+     - tt, ss, ff, fs, sf
+     - 5
+     - 1504, 1667, 1503, 1610, 1399
+     - 7683
+     - last CI run, single-threaded wall times
+   * - read
+     - tt, ss, ff, fs, sf
+     - 5
+     - 125, 149, 136, 189, 130
+     - 730
+     - measured
+   * - write
+     - tt, ss, ff, fs, sf
+     - 5
+     - 104, 111, 108, 148, 102
+     - 573
+     - measured
+   * - split
+     - ss at 125 C
+     - 1 nominal and 20 mismatch samples
+     - 11, then 12.6 a sample
+     - 264
+     - measured
+   * - snm
+     - tt, ss, ff, fs, sf
+     - 5
+     - 1.6 to 1.8
+     - 8
+     - measured
+   * - snm under the planted fault (swapped cell widths)
+     - tt, ss, ff, fs, sf
+     - 5
+     - 1.6 to 1.8
+     - 8
+     - taken equal to the clean snm runs
+   * - power
+     - tt
+     - 1
+     - 273
+     - 273
+     - measured
+   * - is_write
+     - ss
+     - 1 (2 workers, 800 samples a region, 1754 simulations)
+     - 623
+     - 623
+     - measured
+   * - is_snm
+     - ff
+     - 1 (2 workers, 800 samples a region, 1734 simulations)
+     - 533
+     - 533
+     - measured
+   * - pytest
+     -
+     - 1 (58 tests)
+     - 63
+     - 63
+     - measured (``build/venv/bin/python -m pytest -q tests``)
+   * - **sum**
+     -
+     -
+     -
+     - **10,757**
+     -
+
+The sequencer bench (``benches/sequencer.sp``) is listed in ``signoff/nunvex.toml`` but no
+row reads it, and the last CI run showed no time for it, so it is left out of the sum. It
+takes 66 CPU seconds at tt. The build (synthesis of the sequencer and its transistor netlist)
+is not counted either.
+
+What comes next
+---------------
+
+The rows below are projections, each with its basis. None of them has been measured yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - projected bench
+     - runs
+     - CPU s
+     - basis
+   * - sense amplifier offset
+     - 40 samples at tt, 10 at each of two extremes
+     - 300
+     - 5 s a run, for a sense amplifier alone (the split bench, a whole column with its sense
+       amplifier, takes 11 to 13 s)
+   * - analog configuration of the drawn column
+     - short bench at 3 corners, layout fault rerun at 3 corners, DRC, LVS and extraction
+     - 150
+     - 14 s a bench run (the split bench plus 25%), 60 s for DRC, LVS and extraction
+   * - analog configuration of the drawn sense amplifier
+     - short bench at 3 corners, layout fault rerun at 3 corners, DRC, LVS and extraction
+     - 60
+     - 5 s a bench run, 30 s for DRC, LVS and extraction
+   * - extraction in the macro, read, write, power and split benches
+     - as now
+     - 1905
+     - 20% on those rows (9523 s). The extracted column carries 438 capacitors against
+       107 devices, so the macro gains about 7,000 capacitors beside its 2,700
+       transistors. A capacitor costs far less than a BSIM4 evaluation, so 20% is an
+       allowance rather than an estimate, to be replaced by the measured figure when the
+       benches switch to the extracted core.
+   * - model bench
+     - 5 corners
+     - 500
+     - 100 s a corner: block characterisation, the model run in Icarus, and a transistor
+       read on a cut-down read path (one bit column pair, its sense amplifier and output
+       latch, one word-line driver and the sequencer). The sequencer bench alone takes 66 s
+       and the split bench 11 s.
+   * - model fault rerun
+     - 5 corners
+     - 500
+     - the model bench again
+   * - logic bench, reset test and logic fault rerun
+     - 1 each, no corners
+     - 45
+     - Icarus runs of the sequencer testbench, which takes a few seconds inside pytest now
+   * - OpenROAD flow of the sequencer
+     - 1
+     - 300
+     - the kit's stock flow on about 100 cells, whose steps take seconds to a minute each
+   * - **projected sum**
+     -
+     - **14,517**
+     - the 10,757 s of today plus 3,760 s
+
+Without cuts the projected sum is over the 12,000 s limit by about 2,500 s.
+
+Cuts
+----
+
+Each cut below keeps the meaning of its figure.
+
+**Macro bench tolerance.** The macro bench's only figure is words_ok, a function check that
+samples dout 9.5 ns after each clock edge, where read access is below 3.5 ns. The macro deck
+now runs with ``.options reltol=3e-3`` and ``tran 100p 1301.0n 0 1n`` (set in
+``benches/gen_benches.py``, which changes no other deck). Plain ngspice on the deck that
+signoff writes at tt, with dl, dlb, sae and clk saved besides dout, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - CPU s at tt
+     - accepted time points
+     - words_ok
+     - against the default setting
+   * - default (reltol 1e-3, steps up to 100 ps)
+     - 1602
+     - 23,364
+     - 64
+     -
+   * - reltol 2e-3, steps up to 0.5 ns
+     - 1333
+     - 17,157
+     - 64
+     - sense enable 26 ps early (median), dout edges 26 ps early (median, 42 ps at most)
+   * - reltol 3e-3, steps up to 1 ns (chosen)
+     - 1226
+     - 15,634
+     - 64
+     - sense enable 34 ps early (median, 50 ps at most), dout edges 61 ps early (median,
+       109 ps at most)
+
+In all three runs every read shows the same waveform: the same 64 sense enables, the same
+number of dout edges on every bit, the same sign of the dl to dlb split at sense enable on
+bits 0 and 7, and a split within 16 mV of the default run's 1.77 to 1.82 V. The chosen
+setting saves 23% at tt. Through signoff at ss (``signoff sim signoff/nunvex.toml macro
+--corner ss``) it gave words_ok = 64 in 1255 CPU seconds, against 1667 s of wall time in the
+last CI run. The saving is small because the phase clock's 100 ps edges every 1.25 ns set
+breakpoints that cut the step whatever the tolerance, so neither a looser reltol nor a longer
+maximum step reaches the time spent on the edges. Applied to the CI times, the macro row
+falls from 7683 s to about 5880 s.
+
+**Estimator samples.** is_write has twelve decades of margin to its 1e-10 row, and is_snm
+is a stretch row with more than thirty. The estimate at fewer samples is the same estimator
+on the first samples of the same seeded draws, which the long run (``make yield``) stored
+in ``build/yield``. Its first 800 samples reproduce the CI run's figures exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - samples a region
+     - p_fail
+     - relative error
+     - CPU s
+   * - is_write at ss
+     - 800 (now)
+     - 1.58e-22
+     - 0.094
+     - 623
+   * - is_write at ss
+     - 400
+     - 1.55e-22
+     - 0.128
+     - 339
+   * - is_write at ss
+     - 300
+     - 1.49e-22
+     - 0.146
+     - 268
+   * - is_snm at ff
+     - 800 (now)
+     - 2.25e-47
+     - 0.104
+     - 533
+   * - is_snm at ff
+     - 400
+     - 2.32e-47
+     - 0.146
+     - 287
+   * - is_snm at ff
+     - 300
+     - 2.44e-47
+     - 0.166
+     - 225
+
+The CPU seconds at 400 and 300 are the measured 800-sample figures scaled by the number of
+simulations (77 search steps a region for the write, 67 for the read). We propose 400
+samples a region for is_write, a binding row, and 300 for is_snm, a stretch row. The long run
+with 3,000 samples a region stays the recorded figure.
+
+**Model fault.** A fault reruns its whole row. If the model bench's block parameters are
+printed by a characterisation bench of their own, with the project's own rows, and the model
+fault is aimed at one of those rows, the rerun costs about 30 s a corner instead of 100 s
+(150 s instead of 500 s).
+
+Sum with the cuts
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - 
+     - CPU s now
+     - CPU s projected
+   * - without cuts
+     - 10,757
+     - 14,517
+   * - macro at reltol 3e-3 and 1 ns steps
+     - 8,954
+     - 12,353
+   * - and is_write at 400, is_snm at 300 samples a region
+     - 8,363
+     - 11,762
+   * - and the model fault on a characterisation row
+     - 8,363
+     - 11,412
+
+With every cut the projection stays below 12,000 s by about 590 s (5%), and the largest
+uncertainty is the 20% allowance for extraction (1,544 s after the cuts). The benches must
+be measured again once they run on the extracted core, and this ledger updated.

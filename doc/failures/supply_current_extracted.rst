@@ -1,0 +1,55 @@
+Supply current over its limit on the extracted core
+===================================================
+
+Case
+----
+
+With the drawn column and sense amplifier extracted, the power bench at tt gave 269.6 uA
+against the 260 uA row, where the schematic with estimated wire loads had given 237.8 uA. The
+rerun with the precharge pull-ups measured (``python3 scripts/bitline_share.py
+build/signoff/nunvex.sim.power/spec/power/tt``) put 78.4 uA on the bitlines against 66.2 uA on
+the schematic, so 12 uA came from the bitlines and about 20 uA from the other lines of the core.
+
+Cause
+-----
+
+The schematic's wire estimates assumed a 3 um by 4 um cell. The drawn row is 4.8 um wide, so a
+word line carries about 23 fF of wire where 7.2 fF was assumed, and the precharge line runs
+across every column on metal2. The periphery devices were also wider than their jobs need. The
+precharge had 1 um pull-ups and a 0.84 um equaliser, sized to restore a pair in 0.49 ns, while it
+has the whole 5 ns from the precharge edge to the next access. The write driver had 2 um stacks
+that pulled a bitline below 10% of vdd in 0.12 ns against a 0.3 ns target. Their gates load the
+precharge line and the write-enable and data lines in every cycle, and their drains load the
+bitlines.
+
+Attempts
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - idd_ua at tt (extracted)
+     - kept
+   * - precharge and write driver at half width, edited into the extracted netlist
+     - 260.0
+     - led to the next row
+   * - the same with the mux half at half width too, edited into the extracted netlist
+     - 257.2
+     - no, because it slows the data lines and the margin came without it
+   * - precharge at 0.5 um (equaliser 0.42 um) and write driver at 1 um, schematic and layout
+       redrawn
+     - 256.3, of which 70.2 uA on the bitlines (27.4%)
+     - yes
+   * - the same with the sense amplifier redrawn 27% smaller (27.2 fF of wiring against 31.5 fF)
+     - 255.4
+     - no, because its offset sigma in 300 samples at tt rose from 10.3 to 11.3 mV for 0.9 uA
+
+The drawn runs are ``signoff sim signoff/nunvex.toml power --corner tt``. With the new sizes the
+pair is back within 10 mV of vdd 1.10 ns after the precharge edge at ss, -40 C, and the far cell's
+write time in ``signoff run signoff/column.toml`` is 0.214, 0.309 and 0.185 ns at tt, ss and ff.
+
+The remaining margin is 3.7 uA. The largest single consumer that is left is the full swing of
+every bitline on the selected word line, including the eight half-selected columns, while the
+word line stays on for its whole slot. A divided word line or a self-timed word-line pulse would
+remove most of it, and both change the access scheme.

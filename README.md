@@ -35,66 +35,36 @@ thresholds, not by extrapolation.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/nunvex.toml` (the run inside `make check`)
-on the schematic: no block is drawn yet, so the rows that the specification judges on the
-extracted column are held to the schematic for now, with estimated wire loads.
+Every figure below comes from `signoff run signoff/nunvex.toml`, the run inside `make check`,
+in the CI run of commit CI_COMMIT on a clean clone. The column and the sense amplifier are drawn
+(`doc/layout.rst`) and every bench simulates them as Magic extracts them (capacitance only),
+with the decoder, word-line drivers, output latches and sequencer as transistor schematics. The
+figure in parentheses is the schematic with estimated wire loads, from the CI run of commit
+fb42137, the last one before the core was drawn. The schematic can no longer be rerun that way,
+because the drawn blocks have lost their wire-load capacitors.
 
-| row | limit | tt | ss | ff | fs | sf | source |
-|---|---|---|---|---|---|---|---|
-| words correct in the 128-cycle march (function_tt, function) | at least 64 | 64 | 64 | 64 | 64 | 64 | macro bench, schematic |
-| read access, clock edge to dout at 50% (read_access) | at most 4.5 ns | 3.13 | 3.49 | 2.99 | 3.25 | 3.25 | read bench, schematic |
-| write, word line at 50% to cell crossing (write_time) | at most 1.2 ns | 0.070 | 0.101 | 0.053 | 0.095 | 0.068 | write bench, schematic |
-| bitline split at sense enable, 15 cells opposite (bitline_split) | at least 100 mV | | 1544 at 125 C | | | | split bench, schematic |
-| weak cell read in 20 mismatch samples (read_mismatch) | 1 in every sample | | 20 of 20 at 125 C | | | | split bench, schematic |
-| read SNM, word line on (read_snm) | at least 140 mV | 418 | 420 | 374 | 450 | 304 | snm bench, schematic |
-| write-failure probability (write_fail) | at most 1e-10 | | 1.6e-22 (rel. error 0.094, 1,600 samples) | | | | is_write, schematic |
-| read-SNM failure probability (stretch) | at most 1e-10 | | | 2.2e-47 (rel. error 0.10, 1,600 samples) | | | is_snm, schematic |
-| supply current, alternating read and write (supply_current) | at most 260 uA | 237.8 | | | | | power bench, schematic |
+RESULTS_TABLE
 
-Read access is the worst of three reads (a 0, a 1 and the pair partner). The bitlines take
-66.2 uA of the 237.8 uA supply current at tt (27.8%). The read access stretch goal of 3.5 ns is
-met at every corner on the schematic, by 0.01 ns at ss. The model, the logic bench, the
-OpenROAD flow and the layout are not built yet, and `signoff/pending` lists them.
-
-signoff simulates the kit's standard cells (the sequencer, the bench drivers and the dout loads)
-from the kit's own netlists, which have no junction areas. The same power deck run by plain
-ngspice with the estimated junctions of `build/kitcells.spice` gives 249.4 uA at tt (schematic),
-so the supply current above is about 12 uA low. `doc/failures/kit_cell_junctions_dropped.rst`
-gives the details.
-
-Wall time of each bench at each corner in seconds, from the last `.ci/run` on a clean clone
-(8 cores, the corners side by side), which gave the figures of the table above:
-
-| bench | tt | ss | ff | fs | sf |
-|---|---|---|---|---|---|
-| macro | 1504 | 1667 | 1503 | 1610 | 1399 |
-| read | 123 | 134 | 126 | 142 | 110 |
-| write | 92 | 96 | 96 | 117 | 91 |
-| power | 345 | | | | |
-| split (21 runs at 125 C) | | 7 to 10 each | | | |
-| snm | 1 or less at every corner | | | | |
-| is_write (2 workers) | | 331 | | | |
-| is_snm (2 workers) | | | 316 | | |
-
-The whole of `.ci/run` took 1711 s, of which the spec checks of `signoff run` took 1668 s and
-pytest 23 s.
+RESULTS_NOTES
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice,
-Yosys (with read_slang), Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. `make` puts
-numpy, scipy, pytest and matplotlib into a virtual environment under `build/`, synthesises the
-sequencer and writes its transistor netlist there.
+Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout and the SKY130 PDK under
+`$PDK_ROOT`. `make` puts numpy, scipy, pytest and matplotlib into a virtual environment under
+`build/`, synthesises the sequencer, writes its transistor netlist there and draws the column
+and the sense amplifier into `build/gds/`.
 
 | command | what it does |
 |---|---|
 | `make macro` | the main job: set-up, then the whole macro's 128-cycle march at tt (about 25 minutes on one core) |
 | `make check` | set-up, the tests (pytest), `signoff run` on every configuration in `signoff/`, then the open items |
-| `make yield` | the long estimator run, 20,000 samples a region, written to `doc/yield_results.rst` (not run yet) |
+| `make yield` | the long estimator run, 3,000 samples a region at ss (write) and ff (read SNM), with a 3,000-point sphere check a region and 2,000 plain Monte Carlo cells at ff, written to `doc/yield_results.rst` (80.5 minutes on 2 workers) |
 
-`.ci/run` installs what is missing and calls `make check`. The last line of a `signoff run` is
-its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`, which holds every row that is not met yet and every part of the
+`.ci/run` installs what is missing, calls `make check` and prints the wall time and the CPU
+time of all the processes it ran. The last line of a `signoff run` is its verdict. Only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which holds every row that is not met yet and every part of the
 specification that is not built yet.
 
 ## Layout of the repository
@@ -102,9 +72,11 @@ specification that is not built yet.
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written subcircuit a block, and the array and macro netlists typed by `scripts/gen_netlists.py` |
+| `layout/` | the Magic scripts that draw the column and the sense amplifier |
 | `rtl/` | the sequencer |
 | `benches/` | ngspice decks, the macro-level ones typed by `benches/gen_benches.py` |
 | `yieldest/` | the importance-sampling estimator and the butterfly measurement |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the macro, and the drawn column and sense amplifier), the locked limits and the pending list |
+| `scripts/` | synthesis, netlist writers, the layout pictures and the bitline share of the power bench |
 | `tests/` | pytest tests, the sequencer testbench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the design review table and the notes on design failures |
+| `doc/` | the drawn core, the design review table, the CPU ledger, the numerical error of read access, the crossings, the yield record and the notes on design failures |
