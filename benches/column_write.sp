@@ -45,14 +45,15 @@ Xdon  off   0 0 bench bench on  sky130_fd_sc_hd__inv_1
 Cwl wl0 0 45f
 * pre_n: 15 more precharge gates (1.42 um, about 2.6 fF) with 1.5 fF of extracted line each, and 30 um of feed
 Cpre pre_n 0 66f
-* wen: 7 more columns of the same half, each two 1 um gates (about 3.6 fF) and 1.1 fF of extracted line, and 30 um of feed
-Cwen wen 0 37f
-* d, d_n: the pair partner's 1 um gate and 26 um of wire
-Cd  d   0 5.7f
-Cdn d_n 0 5.7f
-* data lines to the sense amplifier, 16 um
-Cdl  dl  0 2.4f
-Cdlb dlb 0 2.4f
+* wen: 7 more columns of the same half, each two 1 um gates (about 3.6 fF) and 1.1 fF of extracted line,
+* and the 106.8 um line along the array with its feed that cells/array.spice estimates
+Cwen wen 0 49f
+* d, d_n: the pair partner's 1 um gate and 0.4 fF of extracted line, and 29.6 um of wire
+Cd  d   0 6.7f
+Cdn d_n 0 6.7f
+* data lines: the pair partner's 1.5 fF inside its column, and 14.8 um to the sense amplifier
+Cdl  dl  0 3.7f
+Cdlb dlb 0 3.7f
 
 Xcol bl blb wl0 off off off off off off off off off off off off off off off
 + pre_n off on wen d d_n dl dlb vdd 0 column

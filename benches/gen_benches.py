@@ -190,13 +190,17 @@ def access_checks(measured):
     return lines
 
 
+# the read deck's measured cycles and the dout edge each one gives
+READ_MEASURED = ((2, "fall"), (4, "rise"), (5, "fall"))
+
+
 def read_deck():
-    far, other = 31, 30       # row 15, column 15 and its pair partner
+    far, other = 31, 30       # row 15 of column 15, the far end of the word line, and its pair partner
 
     # The cells start holding their data, so the first read only sets dout for the measured ones.
     cycles = [("R", far, 0xFF), ("W", far, 0x00), ("R", far, 0x00), ("W", far, 0xFF),
               ("R", far, 0xFF), ("R", other, 0x00)]
-    measured = ((2, "fall"), (4, "rise"), (5, "fall"))
+    measured = READ_MEASURED
     saves = " ".join(f"v(dout{b})" for b in range(BITS))
 
     def control(stop):

@@ -5,14 +5,15 @@ The read bench measures access (clk at 50% to the slowest dout bit at 50%) on th
 of the far row and column: a 0 after writing 1, a 1 after writing 0, and the pair partner.
 CI runs it with signoff's settings, which are ngspice's default tolerances (reltol 1e-3) and
 the deck's ``tran 100p 101.0n``, so no step is longer than 100 ps. Because the stretch goal of
-3.5 ns is met at ss by only a few picoseconds in that setting, we ran the same deck once more
-at each corner with the time step and the tolerance tightened until the figure stopped
-moving, to know how much of it is numerical error.
+3.5 ns was met at ss on the schematic by only a few picoseconds in that setting, the same deck
+was run once more at each corner with the time step and the tolerance tightened until the
+figure stopped moving, to know how much of it is numerical error.
 
 Runs
 ----
 
-Every figure below is from the schematic with estimated wire loads.
+The first table below is from the schematic with estimated wire loads, the second from the
+extracted core.
 
 The CI setting is the plain design run, which also leaves the deck that signoff wrote and
 its log in ``build/signoff/nunvex.sim.read/spec/read/CORNER/``::
@@ -89,5 +90,59 @@ The 4.5 ns row keeps about 1 ns at every corner in either setting.
 
 The converged runs took 320 to 370 s of CPU each against 125 to 190 s for the CI setting
 (the ss check at 10 ps and reltol 1e-5 took 690 s), so CI keeps its setting and this table
-gives the size of its error. It must be redone once the extracted core replaces the
-schematic in the read bench.
+gives the size of its error.
+
+Extracted core
+--------------
+
+The same comparison was repeated once the column and the sense amplifier were drawn, on the
+read deck as it is now (five cycles after reset in place of eight, with the same three
+measured reads). The CI-setting figures come from ``signoff sim signoff/nunvex.toml read
+--corner CORNER``, and the converged ones from plain ngspice on a copy of the deck that signoff
+wrote, with ``tran 100p 81.0n 0 20p`` and ``.options reltol=1e-4``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CI setting (ns)
+     - converged (ns)
+     - CI less converged (ps)
+     - margin to 4.5 ns, CI / converged (ns)
+     - margin to 3.5 ns, CI / converged (ps)
+   * - tt
+     - 3.237
+     - 3.187
+     - 51
+     - 1.263 / 1.313
+     - 263 / 313
+   * - ss
+     - 3.677
+     - 3.604
+     - 73
+     - 0.823 / 0.896
+     - -177 / -104
+   * - ff
+     - 3.070
+     - 3.046
+     - 24
+     - 1.430 / 1.454
+     - 430 / 454
+   * - fs
+     - 3.428
+     - 3.347
+     - 81
+     - 1.072 / 1.153
+     - 72 / 153
+   * - sf
+     - 3.376
+     - 3.318
+     - 58
+     - 1.124 / 1.182
+     - 124 / 182
+
+The CI setting stays slow by 24 to 81 ps, so it keeps erring on the safe side, and the 4.5 ns
+row keeps at least 0.82 ns at every corner. The stretch goal of 3.5 ns is now missed at ss in
+both settings, by 177 ps in CI and by 104 ps converged, because the extracted sense amplifier
+decides about 0.12 ns later than its schematic. The worst read is again the 1 read after
+writing 0. The converged runs took 320 to 360 CPU seconds each.

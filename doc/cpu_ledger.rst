@@ -2,13 +2,90 @@ CPU ledger of CI
 ================
 
 CI (``.ci/run``, which calls ``make check``) must finish within 120 minutes on a machine with
-only 2 cores. Every bench runs single-threaded, so the sum of the CPU seconds of every bench
-that CI runs must stay at most 12,000 s. This ledger adds them up for the project as it
-stands, where every figure comes from the schematic, and projects what the drawn core, the
-model, the logic and the flow will add.
+only 2 cores. Every bench runs single-threaded, so the sum of the CPU seconds of everything that
+CI runs must stay at most 12,000 s. ``.ci/run`` prints that sum as its last line, from the shell's
+own count of the CPU time of every process it waited for.
 
-Benches that CI runs now
+CI on the extracted core
 ------------------------
+
+The clean-clone CI run of commit 277c5c1, the first with the column and sense amplifier drawn and
+extracted in every bench, took 2044 s of wall time on 8 cores, and its processes used
+**10,651 CPU seconds**. That leaves 1,349 s for what comes next.
+
+The table splits the run by bench. Each figure is the wall time of one run folder that signoff
+left (from its deck's start to its log's last write), and the rows add up to 11,145 s, more than
+the measured total, because signoff runs up to eight benches side by side and a run that waits
+for a core still counts wall time. The rows are therefore upper bounds of each bench's share. The
+estimator rows run 2 workers, so their CPU is up to twice their wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corners
+     - runs
+     - wall s per run
+     - wall s
+   * - macro
+     - tt, ss, ff, fs, sf
+     - 5
+     - 1528, 1927, 1494, 1719, 1441
+     - 8109
+   * - read
+     - tt, ss, ff, fs, sf
+     - 5
+     - 171, 196, 185, 208, 182
+     - 941
+   * - write
+     - tt, ss, ff, fs, sf
+     - 5
+     - 176, 176, 173, 215, 150
+     - 890
+   * - power
+     - tt
+     - 1
+     - 406
+     - 406
+   * - split
+     - ss at 125 C
+     - 1 nominal and 20 mismatch samples
+     - 10 to 13
+     - 233
+   * - snm, and its rerun under the planted fault
+     - tt, ss, ff, fs, sf
+     - 10
+     - 1 or less
+     - 5
+   * - is_write, 400 samples a region
+     - ss
+     - 1 (2 workers)
+     - 182
+     - 182
+   * - is_snm, 300 samples a region
+     - ff
+     - 1 (2 workers)
+     - 138
+     - 138
+   * - sense amplifier offset (``signoff/sense_amp.toml``)
+     - tt, ss, ff
+     - 40, 20 and 20 samples
+     - 3
+     - 237
+   * - column write (``signoff/column.toml``)
+     - tt, ss, ff
+     - 3
+     - 2
+     - 6
+
+pytest took 56 s of the total, and the synthesis, the layouts, DRC, LVS, the extractions and the
+layout fault's rebuild the rest. The extraction made the macro-level benches about a third slower
+than on the schematic (``doc/failures/extraction_cpu.rst``), and the looser setting of the march
+took back part of it. The cuts below were made to stay inside the limit. The tables after them,
+from the schematic before the core was drawn, are kept as the basis of each cut.
+
+Before the core was drawn
+-------------------------
 
 The macro bench is counted by its wall times from the last ``.ci/run`` on 8 cores. Each
 corner there was one single-threaded ngspice run, so its wall time is its CPU time. Every
@@ -102,7 +179,8 @@ is not counted either.
 What comes next
 ---------------
 
-The rows below are projections, each with its basis. None of them has been measured yet.
+The rows below are projections for the model, the logic and the flow, each with its basis. None
+of them has been measured yet.
 
 .. list-table::
    :header-rows: 1
@@ -111,38 +189,18 @@ The rows below are projections, each with its basis. None of them has been measu
      - runs
      - CPU s
      - basis
-   * - sense amplifier offset
-     - 40 samples at tt, 10 at each of two extremes
-     - 300
-     - 5 s a run, for a sense amplifier alone (the split bench, a whole column with its sense
-       amplifier, takes 11 to 13 s)
-   * - analog configuration of the drawn column
-     - short bench at 3 corners, layout fault rerun at 3 corners, DRC, LVS and extraction
-     - 150
-     - 14 s a bench run (the split bench plus 25%), 60 s for DRC, LVS and extraction
-   * - analog configuration of the drawn sense amplifier
-     - short bench at 3 corners, layout fault rerun at 3 corners, DRC, LVS and extraction
-     - 60
-     - 5 s a bench run, 30 s for DRC, LVS and extraction
-   * - extraction in the macro, read, write, power and split benches
-     - as now
-     - 1905
-     - 20% on those rows (9523 s). The extracted column carries 438 capacitors against
-       107 devices, so the macro gains about 7,000 capacitors beside its 2,700
-       transistors. A capacitor costs far less than a BSIM4 evaluation, so 20% is an
-       allowance rather than an estimate, to be replaced by the measured figure when the
-       benches switch to the extracted core.
    * - model bench
      - 5 corners
      - 500
-     - 100 s a corner: block characterisation, the model run in Icarus, and a transistor
-       read on a cut-down read path (one bit column pair, its sense amplifier and output
-       latch, one word-line driver and the sequencer). The sequencer bench alone takes 66 s
-       and the split bench 11 s.
+     - 100 s a corner: block characterisation, the model run in Icarus, and a transistor read on
+       a cut-down read path (one bit column pair, its sense amplifier and output latch, one
+       word-line driver and the sequencer). The sequencer bench alone takes 66 s and the split
+       bench 11 s.
    * - model fault rerun
      - 5 corners
-     - 500
-     - the model bench again
+     - 150
+     - aimed at a characterisation row of about 30 s a corner rather than at the whole model
+       bench
    * - logic bench, reset test and logic fault rerun
      - 1 each, no corners
      - 45
@@ -153,10 +211,12 @@ The rows below are projections, each with its basis. None of them has been measu
      - the kit's stock flow on about 100 cells, whose steps take seconds to a minute each
    * - **projected sum**
      -
-     - **14,517**
-     - the 10,757 s of today plus 3,760 s
+     - **995**
+     - against the 1,349 s left
 
-Without cuts the projected sum is over the 12,000 s limit by about 2,500 s.
+The projection fits with about 350 s to spare, which is thin. The next cuts that keep their
+figures' meaning are fewer samples at the sense amplifier's extreme corners, and a shorter
+power deck if the model takes over the bitline share.
 
 Cuts
 ----
@@ -165,9 +225,10 @@ Each cut below keeps the meaning of its figure.
 
 **Macro bench tolerance.** The macro bench's only figure is words_ok, a function check that
 samples dout 9.5 ns after each clock edge, where read access is below 3.5 ns. The macro deck
-now runs with ``.options reltol=3e-3`` and ``tran 100p 1301.0n 0 1n`` (set in
-``benches/gen_benches.py``, which changes no other deck). Plain ngspice on the deck that
-signoff writes at tt, with dl, dlb, sae and clk saved besides dout, gave:
+now runs with ``.options reltol=3e-3 trtol=20`` and ``tran 100p 1301.0n 0 1n`` (set in
+``benches/gen_benches.py``, which changes no other deck). On the schematic, before trtol was
+added, plain ngspice on the deck that signoff writes at tt, with dl, dlb, sae and clk saved
+besides dout, gave:
 
 .. list-table::
    :header-rows: 1
@@ -249,37 +310,21 @@ in ``build/yield``. Its first 800 samples reproduce the CI run's figures exactly
      - 225
 
 The CPU seconds at 400 and 300 are the measured 800-sample figures scaled by the number of
-simulations (77 search steps a region for the write, 67 for the read). We propose 400
+simulations (77 search steps a region for the write, 67 for the read). CI now runs 400
 samples a region for is_write, a binding row, and 300 for is_snm, a stretch row. The long run
 with 3,000 samples a region stays the recorded figure.
+
+**Macro tolerance on the extracted core.** With the column extracted, the march at tt took
+2,028 CPU s in the default setting, 1,563 s at reltol 3e-3 with 1 ns steps, and 1,394 s with
+trtol 20 added (plain ngspice on the deck signoff wrote). The 768 dout samples of the last run
+lie within 0.1 uV of the default run's, and every word reads back.
+
+**Read deck.** The read deck starts with the cells already holding their data, so it runs five
+cycles after reset in place of eight, and measures the same three reads (81 ns against 101 ns).
+
+**Sense amplifier samples.** The offset row runs 40 samples at tt and 20 at each extreme corner.
 
 **Model fault.** A fault reruns its whole row. If the model bench's block parameters are
 printed by a characterisation bench of their own, with the project's own rows, and the model
 fault is aimed at one of those rows, the rerun costs about 30 s a corner instead of 100 s
 (150 s instead of 500 s).
-
-Sum with the cuts
------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - 
-     - CPU s now
-     - CPU s projected
-   * - without cuts
-     - 10,757
-     - 14,517
-   * - macro at reltol 3e-3 and 1 ns steps
-     - 8,954
-     - 12,353
-   * - and is_write at 400, is_snm at 300 samples a region
-     - 8,363
-     - 11,762
-   * - and the model fault on a characterisation row
-     - 8,363
-     - 11,412
-
-With every cut the projection stays below 12,000 s by about 590 s (5%), and the largest
-uncertainty is the 20% allowance for extraction (1,544 s after the cuts). The benches must
-be measured again once they run on the extracted core, and this ledger updated.

@@ -65,6 +65,60 @@ worst case of the cell, and no crossing becomes a row.
 Extracted core
 --------------
 
-The read, write and split benches are to be run at the same crossings once the extracted
-column and sense amplifier replace their schematics in those benches. They have not been run
-yet, and their table will stand here.
+The read, write and split benches were run once at the same crossings, with the drawn column
+and sense amplifier extracted and the decoder, drivers, latches and sequencer as schematics.
+Each figure is the worst of the bench's reads or writes, and each run is
+``signoff sim signoff/nunvex.toml BENCH --corner CORNER --at AT`` from the project's root, with
+``--samples 0`` for split. The split row carries its own ``at = {temp = [125]}``, which a
+``--at vdd=...`` leaves in place, so the split runs at tt with 1.62 V and 1.98 V, and at ff with
+1.62 V, were made at 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - CORNER and AT
+     - read access (ns, at most 4.5)
+     - write (ns, at most 1.2)
+     - bitline split (mV, at least 100)
+   * - ss, 1.62 V, 125 C
+     - ``ss``, ``temp=125``
+     - 3.582
+     - 0.239
+     - 1311
+   * - ff, 1.98 V, -40 C
+     - ``ff``, ``temp=-40``
+     - 3.019
+     - 0.084
+     - 1651
+   * - ff, 1.62 V, 125 C
+     - ``ff``, ``vdd=1.62``
+     - 3.257
+     - 0.140
+     - 1523
+   * - tt, 1.62 V
+     - ``tt``, ``vdd=1.62``
+     - 3.405
+     - 0.156
+     - 1483
+   * - tt, 1.98 V
+     - ``tt``, ``vdd=1.98``
+     - 3.113
+     - 0.112
+     - 1855
+   * - fs, 1.62 V, 125 C
+     - ``fs``, ``temp=125``
+     - 3.405
+     - 0.240
+     - 1342
+   * - sf, 1.62 V, -40 C
+     - ``sf``, ``temp=-40``
+     - 3.493
+     - 0.134
+     - 958
+
+Every crossing meets every row. The slowest read is at ss and 125 C (3.582 ns), faster than the
+ss corner itself at -40 C (3.677 ns). The smallest split is at sf and -40 C (958 mV), on the
+bench's first read, which starts from floating data lines (``doc/failures/data_line_droop.rst``);
+its later reads give 1595 mV. No crossing becomes a row. These runs took between 11 and 340 CPU seconds each,
+2,600 s in all, on a loaded machine.

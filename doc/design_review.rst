@@ -29,7 +29,9 @@ First review of the plan
        second predecoder (row_en), so in an idle cycle the wl_en pulse still reaches the first
        predecoder but no word line. The per-half precharge gates of this fix were later
        replaced (S1).
-     - power bench at tt, which prints the bitline share beside idd_ua
+     - power bench at tt (supply_current). Since the column is extracted, its devices have no
+       fixed names, so the bitline share comes from a rerun of the power deck by
+       ``scripts/bitline_share.py``, outside CI
    * - R2
      - Read access at ss, 1.62 V, -40 C. Typical gate delays in the budget and a sense enable
        launched from a flip-flop gave 4.3 to 4.9 ns.
@@ -94,7 +96,10 @@ First review of the plan
        the estimator's long runs in make yield.
      - measured bench wall times in the README. In ``.ci/run`` on 8 cores the macro bench
        took 23 to 28 minutes a corner (schematic) against its 60-minute limit, and the whole
-       of CI 29 minutes.
+       of CI 29 minutes. The plan asked for 6,500 or more sphere points a region. The
+       recorded run drew 3,000 at 1.1 times beta, where a further region as likely as the
+       found one would hold 0.23% of the sphere, about 6.8 points, and none was unexplained
+       (``doc/yield_results.rst``).
 
 Second review of the plan
 -------------------------
@@ -117,7 +122,7 @@ Second review of the plan
      - blocks supply_current
      - One precharge line for all 16 columns, released in every access, read or write. A
        half-selected column then floats and its cell discharges one bitline at most once.
-     - power bench at tt (supply_current, bitline share printed)
+     - power bench at tt (supply_current), bitline share by ``scripts/bitline_share.py``
 
 Review of the shared precharge line
 -----------------------------------
@@ -190,7 +195,9 @@ with it.
        estimator rows take 400 and 300 samples a region, and the sense amplifier's extreme
        corners 20 samples. The numerical error of read access is measured at every corner
        (``doc/access_convergence.rst``) and quoted beside the figure.
-     - LEDGER_COVER
+     - ``.ci/run`` prints the CPU time of every process it ran. The clean-clone run of commit
+       277c5c1 used 10,651 CPU seconds (``doc/cpu_ledger.rst``), and the README gives the
+       figure of the run that made its table
    * - P3
      - A planted fault in a drawn block's schematic leaves its extraction unchanged, and a layout
        patch without a rebuild leaves the clean GDS in place, so such faults cannot be caught.
@@ -222,8 +229,11 @@ with it.
      - risks supply_current
      - The extracted core gave 269.6 uA. The precharge (0.5 um pull-ups, 0.42 um equaliser)
        and the write driver (1 um) were narrowed to what their timing needs, which gives
-       256.3 uA (``doc/failures/supply_current_extracted.rst``). The access scheme is
-       unchanged. The routed sequencer's netlist comes with the flow.
+       256.3 uA in signoff, but 266.7 uA once the kit cells carry their junctions, so the row
+       is not closed (``doc/failures/supply_current_extracted.rst``, pending as
+       supply_current_junctions). The lever left is a divided or self-timed word line, a
+       change to the access scheme that gets its own review. The routed sequencer's netlist
+       comes with the flow.
      - power bench at tt (supply_current); bitline share by ``scripts/bitline_share.py``
    * - P7
      - Layout, extraction, the power rerun, the long yield run and CI in series take more than
@@ -231,4 +241,91 @@ with it.
      - the drawn core does not land
      - The ledger, the offset bench, the yield run at 3,000 samples a region and the cell's
        crossings ran beside the layout of the two blocks.
-     - ``doc/yield_results.rst`` (80.5 minutes on 2 workers) and this landing
+     - ``doc/yield_results.rst`` (80.5 minutes on 2 workers); the README's results table
+
+The bitline split at sense enable must clear the sense amplifier's offset at 6.4 sigma. The
+extracted split at ss, 1.62 V, 125 C is 1311 mV, and the worst offset sigma of the drawn latch is
+9.8 mV (20 samples at ff, ``signoff run signoff/sense_amp.toml``), so 6.4 sigma is 63 mV and the
+split clears it about twenty times over. Against the plan's budget of 20 mV sigma (128 mV) it
+clears ten times over.
+
+Review of the change that drew the core
+---------------------------------------
+
+The change that drew the core was read once more by a reader who saw the specification, the plan
+and the change, and worked concrete cases through its netlists, decks and documents. The faults
+it could show, and what became of each, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The supply current passes in signoff only because signoff drops the kit cells'
+       junctions. With them, the extracted core draws 266.7 uA against 260 uA.
+     - blocks supply_current
+     - Stated as a miss in signoff/pending (supply_current_junctions) with three recorded
+       attempts. The lever left, a divided or self-timed word line, changes the access scheme
+       and gets its own review first.
+     - ``doc/failures/supply_current_extracted.rst``
+   * - F2
+     - The numerical-error record was from the schematic, and its command's pattern no longer
+       matches the trimmed read deck.
+     - misleads
+     - An extracted section with its own command (81 ns run) at all five corners.
+     - ``doc/access_convergence.rst``
+   * - F3
+     - The CPU ledger still described the schematic, with a 20% allowance for extraction and
+       the old macro setting.
+     - misleads, risks the CPU limit
+     - Rewritten from the clean-clone CI run on the extracted core (10,651 CPU s), with the
+       macro's extracted timings and the projections for what comes next.
+     - ``doc/cpu_ledger.rst``
+   * - F4
+     - The power bench no longer prints the bitline share, and the rerun script summed signed
+       currents, so two pull-ups drawn with opposite drain and source would cancel.
+     - misleads
+     - Each pull-up counts by its size. A test with stand-in pfets of both orientations checks
+       the sum against the known load current. R1 and S1 name the rerun.
+     - ``tests/test_bitline_share.py``
+   * - F5
+     - The offset bisection had no test with a known answer, so a factor of 2 in offset_mv
+       would pass the 20 mV row. Its failure note misstated which runs must resolve.
+     - breaks a rule of the specification
+     - A 10 mV source in series with dl must move the offset by 10 mV, and a shift outside the
+       search range must print no offset. The note is corrected.
+     - ``tests/test_sa_offset.py``
+   * - F6
+     - signoff/pending still said the long yield run was not made, and the sphere check drew
+       3,000 points where R9 asked for 6,500.
+     - misleads
+     - The row is removed, and R9 records why 3,000 points show a further region.
+     - R9 above; ``doc/yield_results.rst``
+   * - F7
+     - The read deck called row 15 the far row, but in the drawn column row 15 sits next to the
+       mux. With capacitance-only extraction the row's place has no electrical effect.
+     - misleads
+     - The comment names column 15, the far end of the word line, and row 15 as they are.
+     - ``benches/gen_benches.py``
+   * - F8
+     - The column write bench left out the half-select line along the array on wen, and used
+       old lengths for d, d_n and the data lines.
+     - costs a few ps
+     - Loads taken from the array's estimates: wen 49 fF, d and d_n 6.7 fF, dl and dlb 3.7 fF.
+     - ``signoff run signoff/column.toml``
+   * - F9
+     - doc/layout.rst pointed at pictures that were not in the tree.
+     - misleads
+     - ``make pictures`` draws them from the built GDS, and they are committed.
+     - ``doc/column_layout.png``, ``doc/sense_amp_layout.png``
+   * - F10
+     - The macro-level decks name the extracted column's nets, so ``signoff sim --schematic``
+       no longer runs them, and the access-measure test kept the old measured cycles.
+     - style
+     - The README says so, and the test takes the measured cycles from the deck writer.
+     - ``tests/test_access_measure.py``

@@ -84,9 +84,9 @@ faster and was not kept.
      - ss
      - ff
    * - offset sigma (mV), 40 samples at tt and 20 at ss and ff
-     - OFFSET_TT
-     - OFFSET_SS
-     - OFFSET_FF
+     - 8.5
+     - 9.4
+     - 9.8
    * - decision time, 100 mV input, no mismatch (ns), from ``signoff sim
        signoff/sense_amp.toml sa_offset --corner tt,ss,ff --samples 0``
      - 0.199

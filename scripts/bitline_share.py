@@ -43,9 +43,11 @@ def measured_deck(deck, names, start_ns, end_ns):
         raise ValueError("the deck has no save line or no idd_ua")
     lines = ["let bitline = 0"]
     for number, vector in enumerate(vectors):
+        # the sign of id follows which end the extraction named the drain, and a pull-up's
+        # current only ever flows from vdd into its bitline, so each one counts by its size
         lines += [f"meas tran pullup{number} avg {vector} from={start_ns}n to={end_ns}n",
-                  f"let bitline = bitline + pullup{number}"]
-    lines += ["let bitline_ua = abs(bitline) * 1e6", "print bitline_ua",
+                  f"let bitline = bitline + abs(pullup{number})"]
+    lines += ["let bitline_ua = bitline * 1e6", "print bitline_ua",
               "let bitline_share_pct = 100 * bitline_ua / idd_ua", "print bitline_share_pct"]
     deck = deck[:anchor.end()] + "\n" + "\n".join(lines) + deck[anchor.end():]
     return deck[:save.end()] + " " + " ".join(vectors) + deck[save.end():]

@@ -14,7 +14,7 @@ spec.loader.exec_module(gen_benches)
 
 VDD = 1.8
 EDGE = 0.1
-MEASURED = ((4, "fall"), (6, "rise"), (7, "fall"))
+MEASURED = gen_benches.READ_MEASURED
 
 
 def dout_source(bit, delays, missing=None):
@@ -50,7 +50,7 @@ def spread(order):
     """Per-bit delays in ns, the slowest bit first or last."""
     bits = range(gen_benches.BITS)
     return {cycle: {bit: base + 0.01 * (bit if order == "last" else 7 - bit) for bit in bits}
-            for cycle, base in ((4, 3.00), (6, 3.13), (7, 2.88))}
+            for (cycle, _), base in zip(MEASURED, (3.00, 3.13, 2.88))}
 
 
 @pytest.mark.kit
@@ -63,6 +63,7 @@ def test_slowest_bit_sets_the_access(tmp_path, order):
 @pytest.mark.kit
 def test_missing_edge_is_reported(tmp_path):
     # ngspice goes on past a failed measure, so the failure line is what voids the run.
-    values, output = run_deck(tmp_path, spread("last"), missing=(6, 7))
-    assert re.search(r"meas tran d6b7 .*failed", output), output[-3000:]
+    second = MEASURED[1][0]
+    values, output = run_deck(tmp_path, spread("last"), missing=(second, 7))
+    assert re.search(rf"meas tran d{second}b7 .*failed", output), output[-3000:]
     assert values[0] == pytest.approx(3.07, abs=0.002)

@@ -1,4 +1,6 @@
 import importlib.util
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -44,3 +46,54 @@ def test_figures_need_all_three():
     assert share.figures("idd_ua = 2.4e2\nbitline_ua = 6.0e1\nbitline_share_pct = 2.5e1\n")["bitline_ua"] == 60.0
     with pytest.raises(ValueError):
         share.figures("idd_ua = 2.4e2\n")
+
+
+# A stand-in pfet with a plain level-1 model, named as the kit's, so the rerun's vector names hold.
+STAND_IN = """
+.model ptest pmos level=1 vto=-0.4 kp=50u
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=0.15
+msky130_fd_pr__pfet_01v8 d g s b ptest w={w} l={l}
+.ends
+.subckt column bl blb pre_n vdd vss
+X0 vdd pre_n bl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X1 blb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Rbl bl vss 1meg
+Rblb blb vss 1meg
+.ends
+.subckt array pre_n vdd vss
+""" + "".join(f"Xc{c} bl{c} blb{c} pre_n vdd vss column\n" for c in range(16)) + """.ends
+.subckt macro pre_n vdd vss
+Xarray pre_n vdd vss array
+.ends
+"""
+
+DECK = """* bitline share test
+.include cells.spice
+Vdd vdd 0 1.8
+Vpre pre_n 0 0
+Xdut pre_n vdd 0 macro
+.control
+save v(vdd) i(vdd)
+tran 1n 30n
+meas tran supply avg i(vdd) from=20.000n to=30.000n
+let idd_ua = -supply * 1e6
+print idd_ua
+.endc
+.end
+"""
+
+
+def test_rerun_sums_the_pullup_currents(tmp_path):
+    # Each of the 32 pull-ups, in either orientation, feeds 1 Mohm from about 1.8 V, and nothing
+    # else draws from vdd, so the bitlines take 32 x 1.8 uA less the pull-ups' small drop.
+    run = tmp_path / "tt"
+    run.mkdir()
+    (run / "cells.spice").write_text(STAND_IN)
+    (run / "run.sp").write_text(DECK)
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "bitline_share.py"), str(run)],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(figures["bitline_ua"]) == pytest.approx(32 * 1.8, rel=0.01)
+    assert float(figures["idd_ua"]) == pytest.approx(float(figures["bitline_ua"]), rel=0.001)
+    assert float(figures["bitline_share_pct"]) == pytest.approx(100, abs=0.1)

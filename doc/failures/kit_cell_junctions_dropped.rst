@@ -19,3 +19,8 @@ be a little slow by the same cause.
 There is no fix in signoff's flow yet. The item is listed in
 ``signoff/pending`` under kit_cell_junctions, and the plain ngspice run
 stands in for it.
+
+With the column and sense amplifier drawn and extracted, the same substitution in a copy of the
+power run that ``signoff sim signoff/nunvex.toml power --corner tt`` left gives 266.7 uA against
+256.3 uA in signoff, so the macro misses the 260 uA row by 6.7 uA once the kit cells carry their
+junctions (``doc/failures/supply_current_extracted.rst``).

@@ -49,7 +49,14 @@ The drawn runs are ``signoff sim signoff/nunvex.toml power --corner tt``. With t
 pair is back within 10 mV of vdd 1.10 ns after the precharge edge at ss, -40 C, and the far cell's
 write time in ``signoff run signoff/column.toml`` is 0.214, 0.309 and 0.185 ns at tt, ss and ff.
 
-The remaining margin is 3.7 uA. The largest single consumer that is left is the full swing of
-every bitline on the selected word line, including the eight half-selected columns, while the
-word line stays on for its whole slot. A divided word line or a self-timed word-line pulse would
-remove most of it, and both change the access scheme.
+In signoff the row is met with 3.7 uA to spare, but signoff simulates the kit's standard cells
+without junction areas (``doc/failures/kit_cell_junctions_dropped.rst``). The same power deck with
+the extracted core, run by plain ngspice with the estimated junctions of ``build/kitcells.spice``
+in place of signoff's kit cells, gives 266.7 uA, so the macro as drawn misses the row by 6.7 uA,
+and the row stays open in ``signoff/pending`` with that figure.
+
+The largest consumer that is left is the full swing of every bitline on the selected word line,
+including the eight half-selected columns, while the word line stays on for its whole slot
+(70.2 uA). A divided word line, which opens only the selected half of each row, or a self-timed
+word-line pulse would remove most of it. Both change the access scheme, so they get a design
+review before they are built.

@@ -43,9 +43,61 @@ figure in parentheses is the schematic with estimated wire loads, from the CI ru
 fb42137, the last one before the core was drawn. The schematic can no longer be rerun that way,
 because the drawn blocks have lost their wire-load capacitors.
 
-RESULTS_TABLE
+| row | limit | tt | ss | ff | fs | sf |
+|---|---|---|---|---|---|---|
+| words correct in the 128-cycle march (function_tt, function) | at least 64 | 64 (64) | 64 (64) | 64 (64) | 64 (64) | 64 (64) |
+| read access, clock edge to dout at 50% (read_access) | at most 4.5 ns | 3.24 (3.13) | 3.68 (3.49) | 3.07 (2.99) | 3.43 (3.25) | 3.38 (3.25) |
+| write, word line at 50% to cell crossing (write_time) | at most 1.2 ns | 0.127 (0.070) | 0.199 (0.101) | 0.108 (0.053) | 0.178 (0.095) | 0.135 (0.068) |
+| bitline split at sense enable, 15 cells opposite (bitline_split) | at least 100 mV | | 1311 (1544) at 125 C | | | |
+| weak cell read in 20 mismatch samples (read_mismatch) | 1 in every sample | | 20 of 20 (20 of 20) at 125 C | | | |
+| read SNM, word line on (read_snm), bitcell schematic | at least 140 mV | 418 | 420 | 374 | 450 | 304 |
+| write-failure probability (write_fail), bitcell schematic | at most 1e-10 | | 1.6e-22 (rel. error 0.13, 400 samples a region) | | | |
+| read-SNM failure probability (stretch), bitcell schematic | at most 1e-10 | | | 2.4e-47 (rel. error 0.17, 300 samples a region) | | |
+| supply current, alternating read and write (supply_current) | at most 260 uA | 256.3 (237.8) | | | | |
+| sense amplifier offset sigma, own row of `signoff/sense_amp.toml` | at most 20 mV | 8.5 (40 samples) | 9.4 (20 samples) | 9.8 (20 samples) | | |
+| far cell's write time in the column alone, own row of `signoff/column.toml` | at most 1.2 ns | COLUMN_TT | COLUMN_SS | COLUMN_FF | | |
 
-RESULTS_NOTES
+Read access is the worst of three reads of the far column (a 0 after writing 1, a 1 after writing
+0, and the pair partner). CI's setting is slow by 24 to 81 ps against a converged run, 73 ps at ss,
+where the converged access is 3.604 ns (`doc/access_convergence.rst`). The 4.5 ns row keeps at
+least 0.82 ns at every corner. The 3.5 ns stretch goal, met on the schematic, is missed at ss on
+the extracted core by 0.18 ns (0.10 ns converged), because the drawn sense amplifier decides about
+0.12 ns later than its schematic (`doc/layout.rst`). The bitline split clears 6.4 times the worst
+offset sigma (63 mV at 9.8 mV) twenty times over.
+
+The supply current row is met in signoff, with the bitlines taking 70.2 uA of it (27.4%, from
+`scripts/bitline_share.py` on the power run). signoff simulates the kit's standard cells (the
+sequencer, the bench drivers and the dout loads) from the kit's own netlists, which have no
+junction areas. The same power deck run by plain ngspice with the estimated junctions of
+`build/kitcells.spice` gives 266.7 uA on the extracted core, so the macro as drawn misses the
+260 uA row by 6.7 uA, and `signoff/pending` says so. `doc/failures/supply_current_extracted.rst`
+has the three attempts made and the change of access scheme that is left.
+
+The cell's crossings of the supply and temperature ranges, and the read, write and split benches
+at the same crossings on the extracted core, meet every row (`doc/crossings.rst`). The long yield
+run (`make yield`, 3,000 samples a region) gives a write-failure probability of 1.7e-22 at ss and
+a read-SNM failure probability of 2.7e-47 at ff, with relative errors of 0.046 and 0.056
+(`doc/yield_results.rst`). The model, the logic bench, the OpenROAD flow and the datasheet are not
+built yet, and `signoff/pending` lists them.
+
+The macro-level decks name the column's inner nets as signoff names them in the extraction
+(`xr0_q` for `xr0.q`), so `signoff sim ... --schematic` no longer runs them.
+
+CI on a clean clone took WALL_TIME s of wall time on 8 cores, and its processes used CPU_TIME CPU
+seconds, inside the 12,000 s that a 2-core machine can spend in 120 minutes. `doc/cpu_ledger.rst`
+gives the share of each bench, measured in the same run.
+
+| bench (wall time of one single-threaded run, s) | tt | ss | ff | fs | sf |
+|---|---|---|---|---|---|
+| macro | MACRO_TIMES |
+| read | READ_TIMES |
+| write | WRITE_TIMES |
+| power | POWER_TIME | | | | |
+| split (21 runs at ss, 125 C) | | SPLIT_TIME | | | |
+| snm | 1 or less at every corner | | | | |
+| is_write (2 workers) | | ISW_TIME | | | |
+| is_snm (2 workers) | | | ISS_TIME | | |
+| sense amplifier offset (80 samples) | SA_TIME | | | | |
 
 ## Use
 
