@@ -315,8 +315,10 @@ it could show, and what became of each, are below.
    * - F8
      - The column write bench left out the half-select line along the array on wen, and used
        old lengths for d, d_n and the data lines.
-     - costs a few ps
+     - hid 55 ps of the column's write time at ss
      - Loads taken from the array's estimates: wen 49 fF, d and d_n 6.7 fF, dl and dlb 3.7 fF.
+       The far cell's write time went from 0.309 to 0.364 ns at ss, and the driver's pull
+       below 10% of vdd from 0.26 to 0.31 ns, 5 ps over the plan's 0.3 ns budget.
      - ``signoff run signoff/column.toml``
    * - F9
      - doc/layout.rst pointed at pictures that were not in the tree.

@@ -47,7 +47,9 @@ Attempts
 
 The drawn runs are ``signoff sim signoff/nunvex.toml power --corner tt``. With the new sizes the
 pair is back within 10 mV of vdd 1.10 ns after the precharge edge at ss, -40 C, and the far cell's
-write time in ``signoff run signoff/column.toml`` is 0.214, 0.309 and 0.185 ns at tt, ss and ff.
+write time in ``signoff run signoff/column.toml`` is 0.247, 0.364 and 0.219 ns at tt, ss and ff.
+The write driver now pulls its bitline below 10% of vdd 0.31 ns after wen at ss, 1.62 V, -40 C,
+5 ps over the plan's 0.3 ns budget, which the write time above already contains.
 
 In signoff the row is met with 3.7 uA to spare, but signoff simulates the kit's standard cells
 without junction areas (``doc/failures/kit_cell_junctions_dropped.rst``). The same power deck with

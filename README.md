@@ -35,8 +35,8 @@ thresholds, not by extrapolation.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/nunvex.toml`, the run inside `make check`,
-in the CI run of commit CI_COMMIT on a clean clone. The column and the sense amplifier are drawn
+Every figure below comes from the `signoff run` of each configuration inside `make check`, in
+the CI run of commit a38fd44 on a clean clone. The column and the sense amplifier are drawn
 (`doc/layout.rst`) and every bench simulates them as Magic extracts them (capacitance only),
 with the decoder, word-line drivers, output latches and sequencer as transistor schematics. The
 figure in parentheses is the schematic with estimated wire loads, from the CI run of commit
@@ -46,7 +46,7 @@ because the drawn blocks have lost their wire-load capacitors.
 | row | limit | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|---|
 | words correct in the 128-cycle march (function_tt, function) | at least 64 | 64 (64) | 64 (64) | 64 (64) | 64 (64) | 64 (64) |
-| read access, clock edge to dout at 50% (read_access) | at most 4.5 ns | 3.24 (3.13) | 3.68 (3.49) | 3.07 (2.99) | 3.43 (3.25) | 3.38 (3.25) |
+| read access, clock edge to dout at 50% (read_access) | at most 4.5 ns | 3.24 (3.13) | 3.68 (3.49), converged 3.60 | 3.07 (2.99) | 3.43 (3.25) | 3.38 (3.25) |
 | write, word line at 50% to cell crossing (write_time) | at most 1.2 ns | 0.127 (0.070) | 0.199 (0.101) | 0.108 (0.053) | 0.178 (0.095) | 0.135 (0.068) |
 | bitline split at sense enable, 15 cells opposite (bitline_split) | at least 100 mV | | 1311 (1544) at 125 C | | | |
 | weak cell read in 20 mismatch samples (read_mismatch) | 1 in every sample | | 20 of 20 (20 of 20) at 125 C | | | |
@@ -55,7 +55,7 @@ because the drawn blocks have lost their wire-load capacitors.
 | read-SNM failure probability (stretch), bitcell schematic | at most 1e-10 | | | 2.4e-47 (rel. error 0.17, 300 samples a region) | | |
 | supply current, alternating read and write (supply_current) | at most 260 uA | 256.3 (237.8) | | | | |
 | sense amplifier offset sigma, own row of `signoff/sense_amp.toml` | at most 20 mV | 8.5 (40 samples) | 9.4 (20 samples) | 9.8 (20 samples) | | |
-| far cell's write time in the column alone, own row of `signoff/column.toml` | at most 1.2 ns | COLUMN_TT | COLUMN_SS | COLUMN_FF | | |
+| far cell's write time in the column alone, own row of `signoff/column.toml` | at most 1.2 ns | 0.247 | 0.364 | 0.219 | | |
 
 Read access is the worst of three reads of the far column (a 0 after writing 1, a 1 after writing
 0, and the pair partner). CI's setting is slow by 24 to 81 ps against a converged run, 73 ps at ss,
@@ -83,21 +83,23 @@ built yet, and `signoff/pending` lists them.
 The macro-level decks name the column's inner nets as signoff names them in the extraction
 (`xr0_q` for `xr0.q`), so `signoff sim ... --schematic` no longer runs them.
 
-CI on a clean clone took WALL_TIME s of wall time on 8 cores, and its processes used CPU_TIME CPU
-seconds, inside the 12,000 s that a 2-core machine can spend in 120 minutes. `doc/cpu_ledger.rst`
-gives the share of each bench, measured in the same run.
+CI on a clean clone took 1944 s of wall time on 8 cores, and its processes used 10,562 CPU
+seconds, inside the 12,000 s that a 2-core machine can spend in 120 minutes. The table gives the
+wall time of each run in the same CI run, with up to eight benches side by side, so its rows add
+up to more than the CPU total. `doc/cpu_ledger.rst` keeps the ledger and what comes next. The
+pytest run took 48 s.
 
 | bench (wall time of one single-threaded run, s) | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|
-| macro | MACRO_TIMES |
-| read | READ_TIMES |
-| write | WRITE_TIMES |
-| power | POWER_TIME | | | | |
-| split (21 runs at ss, 125 C) | | SPLIT_TIME | | | |
+| macro | 1474 | 1838 | 1453 | 1660 | 1425 |
+| read | 150 | 159 | 153 | 159 | 147 |
+| write | 143 | 149 | 135 | 155 | 194 |
+| power | 446 | | | | |
+| split (21 runs at ss, 125 C) | | 10 to 13 each, 245 in all | | | |
 | snm | 1 or less at every corner | | | | |
-| is_write (2 workers) | | ISW_TIME | | | |
-| is_snm (2 workers) | | | ISS_TIME | | |
-| sense amplifier offset (80 samples) | SA_TIME | | | | |
+| is_write (2 workers) | | 192 | | | |
+| is_snm (2 workers) | | | 146 | | |
+| sense amplifier offset (40 samples at tt, 20 at ss and ff, 3 each) | 231 in all | | | | |
 
 ## Use
 
