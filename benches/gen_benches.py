@@ -200,13 +200,12 @@ def read_deck():
     # The cells start holding their data, so the first read only sets dout for the measured ones.
     cycles = [("R", far, 0xFF), ("W", far, 0x00), ("R", far, 0x00), ("W", far, 0xFF),
               ("R", far, 0xFF), ("R", other, 0x00)]
-    measured = READ_MEASURED
     saves = " ".join(f"v(dout{b})" for b in range(BITS))
 
     def control(stop):
-        lines = [f"save v(vdd) v(clk) {saves}", f"tran 100p {stop:.1f}n"] + access_checks(measured)
+        lines = [f"save v(vdd) v(clk) {saves}", f"tran 100p {stop:.1f}n"] + access_checks(READ_MEASURED)
         return "\n".join(lines) + "\n" + read_checks(cycles, hold_after=False)
-    return deck("Nunvex read access at the far row and column, after opposite data and after the pair partner",
+    return deck("Nunvex read access at the far column, after opposite data and after the pair partner",
                 cycles, control, initial={far: 0xFF, other: 0x00})
 
 
