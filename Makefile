@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout pictures netlists same-netlists macro check test signoff yield clean
+.PHONY: all setup layout pictures netlists same-netlists macro check test signoff yield plots model-range flow clean
 
 all: setup build/sequencer.spice layout
 
@@ -58,6 +58,54 @@ check: test signoff
 
 yield: all
 	python3 -m yieldest.long --out doc/yield_results.rst
+
+# model bench at every point of the supply and temperature range, 27 runs of about 45 CPU s each
+model-range: all
+	python3 benches/model_range.py --workers 3
+
+# datasheet plots, each drawn from a run folder under build/plots
+PLOTS := doc/read_butterfly.png doc/read_ss.png doc/yield_convergence.png doc/read_access_range.png
+SNM_RUNS := build/plots/snm/spec/snm
+READ_WAVES := build/plots/read/spec/read_waves/ss/read_waves.txt
+YIELD_SAMPLES := $(addprefix build/yield/,write/ss/samples_write0.txt write/ss/samples_write1.txt snm/ff/samples_eye_q0.txt snm/ff/samples_eye_q1.txt)
+
+plots: all $(PLOTS)
+
+$(SNM_RUNS)/tt/butterfly.txt: benches/snm.sp cells/bitcell.spice
+	signoff sim signoff/nunvex.toml snm --corner tt,ss,ff,fs,sf --out build/plots/snm -j 2
+
+doc/read_butterfly.png: $(SNM_RUNS)/tt/butterfly.txt scripts/plots.py
+	python3 scripts/plots.py butterfly $(SNM_RUNS) --out $@ \
+	  --source "signoff sim signoff/nunvex.toml snm --corner tt,ss,ff,fs,sf (bitcell schematic)"
+
+# the deck is replaced only when its text changes, so that an edit to the plots alone reruns no simulation
+build/plots/read_waves.sp: benches/read.sp scripts/plots.py
+	python3 scripts/plots.py deck --out $@.new
+	cmp -s $@.new $@ && rm $@.new || mv $@.new $@
+
+# one read run at ss, about 160 CPU s
+$(READ_WAVES): build/plots/read_waves.sp scripts/plots.toml $(wildcard cells/*.spice) $(LAYOUTS) build/sequencer.spice
+	signoff sim scripts/plots.toml read_waves --corner ss --out build/plots/read
+
+doc/read_ss.png: $(READ_WAVES) scripts/plots.py
+	python3 scripts/plots.py read $< --vdd 1.62 --edge-ns 60 --out $@ \
+	  --source "signoff sim scripts/plots.toml read_waves --corner ss (benches/read.sp with waveforms written; extracted column and sense amplifier)"
+
+# make yield leaves 3,000 samples a region in build/yield. Without them a run of 300 samples a
+# region stands in (about 500 CPU s), and the plot's axis shows which.
+$(YIELD_SAMPLES) &:
+	python3 -m yieldest.long --samples 300 --sphere 0 --mc 0 --out build/plots/yield_short.rst
+
+doc/yield_convergence.png: $(YIELD_SAMPLES) doc/yield_results.rst scripts/plots.py
+	python3 scripts/plots.py yield build/yield doc/yield_results.rst --out $@ \
+	  --source "sample files of python3 -m yieldest.long in build/yield, Gaussian fit from doc/yield_results.rst (make yield); bitcell schematic"
+
+doc/read_access_range.png: doc/model_range.csv scripts/plots.py
+	python3 scripts/plots.py range $< --out $@ --source "doc/model_range.csv (real-number model)"
+
+# the sequencer through OpenROAD-flow-scripts in build/flow, with its slack and violations
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

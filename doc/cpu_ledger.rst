@@ -176,47 +176,47 @@ row reads it, and the last CI run showed no time for it, so it is left out of th
 takes 66 CPU seconds at tt. The build (synthesis of the sequencer and its transistor netlist)
 is not counted either.
 
-What comes next
----------------
+Model, logic and flow
+---------------------
 
-The rows below are projections for the model, the logic and the flow, each with its basis. None
-of them has been measured yet.
+These rows were measured alone, each as user plus system seconds of its own processes (the
+model bench prints its own count as cpu_s, the flow was timed with the shell's ``time``).
 
 .. list-table::
    :header-rows: 1
 
-   * - projected bench
+   * - bench
      - runs
      - CPU s
-     - basis
+     - source
    * - model bench
-     - 5 corners
-     - 500
-     - 100 s a corner: block characterisation, the model run in Icarus, and a transistor read on
-       a cut-down read path (one bit column pair, its sense amplifier and output latch, one
-       word-line driver and the sequencer). The sequencer bench alone takes 66 s and the split
-       bench 11 s.
-   * - model fault rerun
-     - 5 corners
-     - 150
-     - aimed at a characterisation row of about 30 s a corner rather than at the whole model
-       bench
-   * - logic bench, reset test and logic fault rerun
-     - 1 each, no corners
-     - 45
-     - Icarus runs of the sequencer testbench, which takes a few seconds inside pytest now
+     - tt, ss, ff, fs, sf
+     - 42.8, 39.4, 44.9, 41.9, 43.1 (212), about 3 s of signoff's own on each
+     - ``signoff sim signoff/nunvex.toml model --corner C``
+   * - model fault rerun (model_word_line)
+     - ss
+     - about 50
+     - the same bench on a patched copy
+   * - logic bench and its fault rerun
+     - no corner, 2
+     - about 2 each
+     - ``signoff sim signoff/nunvex.toml logic --corner tt``
    * - OpenROAD flow of the sequencer
+     - no corner, 1
+     - 73
+     - ``time flow/run.sh``
+   * - new pytest files (model, flow figures, plots)
      - 1
-     - 300
-     - the kit's stock flow on about 100 cells, whose steps take seconds to a minute each
-   * - **projected sum**
+     - about 8
+     - pytest's own count
+   * - **sum of the new rows**
      -
-     - **995**
-     - against the 1,349 s left
+     - **about 365**
+     -
 
-The projection fits with about 350 s to spare, which is thin. The next cuts that keep their
-figures' meaning are fewer samples at the sense amplifier's extreme corners, and a shorter
-power deck if the model takes over the bitline share.
+Against the 1,349 s that the CI run of 277c5c1 left, the new rows leave about 980 s. The
+projection had put them at 995 s, with a model fault at every corner. The model fault's row holds
+t_wl at ss alone, so its rerun is one corner.
 
 Cuts
 ----
@@ -324,7 +324,6 @@ cycles after reset in place of eight, and measures the same three reads (81 ns a
 
 **Sense amplifier samples.** The offset row runs 40 samples at tt and 20 at each extreme corner.
 
-**Model fault.** A fault reruns its whole row. If the model bench's block parameters are
-printed by a characterisation bench of their own, with the project's own rows, and the model
-fault is aimed at one of those rows, the rerun costs about 30 s a corner instead of 100 s
-(150 s instead of 500 s).
+**Model bench.** The transistor reference of the model bench reads one bit cut out of the macro
+(within the bench's 40 CPU s a corner) in place of a full-macro read (about 170 s), and the model fault is aimed at
+a row at ss alone, so its rerun is one corner.

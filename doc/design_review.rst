@@ -47,7 +47,7 @@ First review of the plan
      - blocks flow_setup_slack, risks function at ss
      - Slot flip-flops sample clk on falling phase_clk edges only. The registered request
        reaches only the second predecoder (row_en) and the write-driver gating (wen).
-     - macro march (every read follows a write) at every corner; tests/sequencer_tb.sv checks
+     - macro march (every read follows a write) at every corner; the logic bench (benches/logic_tb.sv) checks
        that wen never rises in a read; flow slack rows (pending)
    * - R4
      - Estimator at ss. The kit keeps the corner's threshold shift in each instance's delvto,
@@ -157,7 +157,7 @@ faults were shown.
      - costs margin
      - The line is released by the clk-registered request itself (access_q, one flip-flop and
        a buf_4), is cleared at 5.0 ns, and rests on (precharging) in idle cycles and in reset.
-     - read bench at ss; tests/sequencer_tb.sv checks pre_n in idle cycles and after reset
+     - read bench at ss; the logic bench (benches/logic_tb.sv) checks pre_n in idle cycles and after reset
    * - C3
      - The data lines between the mux and the sense amplifier are restored only through the
        read column's mux. If the select ended with the read slots, a read of the pair partner
@@ -172,8 +172,8 @@ Review of the work plan for the drawn core
 
 The plan for drawing the column and the sense amplifier, and for the model, logic and datasheet
 that follow, was reviewed by a reader who saw the specification, the plan and the project as it
-stood. Findings P1 and P3 to P7 concern the drawn core. P2 concerns the model and is answered
-with it.
+stood. Findings P1 and P3 to P7 concern the drawn core. P2 concerns the model and was answered
+with it, together with the parts of P1, P3 and P6 that touch the model, the logic and the flow.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +197,21 @@ with it.
        (``doc/access_convergence.rst``) and quoted beside the figure.
      - ``.ci/run`` prints the CPU time of every process it ran. The clean-clone run of commit
        277c5c1 used 10,651 CPU seconds (``doc/cpu_ledger.rst``), and the README gives the
-       figure of the run that made its table
+       figure of the run that made its table. The model bench reads a cut-down path of one bit
+       at about 42 CPU s a corner, and its fault reruns it at ss alone
+   * - P2
+     - Model agreement at ss. A model of word-line delay, split, decision and output that leaves
+       out the phase-clock edge to sense enable comes out 11 to 23% short of the transistors',
+       because sense enable (2.88 ns after clk at ss) sets access more than the word line
+       (1.93 ns).
+     - blocks model_agreement
+     - The model's split is I_read (t_sae - t_wl) / C_bl, and t_sae (clk to sense enable at the
+       amplifiers, through the sequencer's gate and the sense-enable line with its 8 amplifiers)
+       is characterised with t_wl from the schematic sequencer and decoder at each corner. The
+       split exceeds vdd at every corner, so access is t_sae + t_sense + t_out, and the model
+       agrees with a transistor read of the far bit within 0.04 to 0.91% (``model/README.md``).
+     - model bench at every corner (model_agreement), and the project's own rows on t_wl,
+       t_sae, t_sense, t_out and t_write at ss
    * - P3
      - A planted fault in a drawn block's schematic leaves its extraction unchanged, and a layout
        patch without a rebuild leaves the clean GDS in place, so such faults cannot be caught.
@@ -205,7 +219,10 @@ with it.
      - The layout fault (``tests/faults/sense_amp_cross_coupling.patch``, one latch finger's gate
        tied to its own drain) patches the Magic script and has ``make -B
        build/gds/sense_amp.gds`` as its build. The model's fault comes with the model.
-     - faults check of ``signoff run signoff/sense_amp.toml`` (caught by LVS)
+     - faults check of ``signoff run signoff/sense_amp.toml`` (caught by LVS). The model's
+       fault (``tests/faults/wordline_pullup_minimum.patch``) moves t_wl at ss from 2.046 to
+       2.794 ns and is caught by the project's row model_word_line, while agreement holds at
+       0.80%
    * - P4
      - Crossings of the supply and temperature ranges run only on the schematic before the
        extraction changes every timing figure.
@@ -232,8 +249,9 @@ with it.
        256.3 uA in signoff, but 266.7 uA once the kit cells carry their junctions, so the row
        is not closed (``doc/failures/supply_current_extracted.rst``, pending as
        supply_current_junctions). The lever left is a divided or self-timed word line, a
-       change to the access scheme that gets its own review. The routed sequencer's netlist
-       comes with the flow.
+       change to the access scheme that gets its own review. The routed sequencer's netlist,
+       run once in place of the synthesised one, draws more again (``doc/routed_sequencer.rst``,
+       pending as routed_sequencer_supply).
      - power bench at tt (supply_current); bitline share by ``scripts/bitline_share.py``
    * - P7
      - Layout, extraction, the power rerun, the long yield run and CI in series take more than
@@ -331,3 +349,75 @@ it could show, and what became of each, are below.
      - style
      - The README says so, and the test takes the measured cycles from the deck writer.
      - ``tests/test_access_measure.py``
+
+Review of the model, the logic bench and the flow
+-------------------------------------------------
+
+The change that added the model, the logic bench, the OpenROAD flow and the datasheet was read
+by a reader who saw the specification, the plan and the change. It recomputed the model's access
+at ss by hand from the characterised parameters (3.705 ns against 3.705 ns printed and 3.707 ns
+on transistors), reran the sense deck at small splits, applied both planted faults to copies,
+mutated the logic bench, and reran the flow's timing with the routed wires read. The faults it
+could show, and what became of each, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - ``flow/timing.tcl`` extracted the routed wires but never handed them to the timer, so
+       OpenSTA timed 116 drivers without wires. With them, setup at the slow corner went from
+       -0.650 to -0.753 ns, so a setup miss of up to 0.1 ns could have read as met.
+     - wrong figure
+     - The script reads the flow's SPEF and prints the annotation, and ``flow/figures.py``
+       fails unless no driver is left unannotated (``doc/failures/flow_wires_not_read.rst``).
+     - ``tests/test_flow_figures.py``; the flow bench
+   * - G2
+     - The latch's decision time was fitted at the working split and a quarter of it (tau
+       3.5 ps at ss), while the extracted latch takes 0.505 ns at 20 mV and 0.970 ns at
+       2.5 mV, so the model read a small split up to 0.6 ns too early.
+     - wrong figure at small splits
+     - The slope is fitted down to 20 mV, and the model reads a smaller split as unknown rather
+       than extrapolate (``doc/failures/model_decision_fit.rst``).
+     - ``tests/test_model.py`` (split below the fit); model bench
+   * - G3
+     - The model placed the word line and sense enable at fixed times after clk, so with the
+       planted early sense enable it still read correctly in 3.705 ns.
+     - wrong figure when the sequencer is wrong
+     - Each delay now runs from the sequencer's own edge (t_wl - 1.25 ns, t_sae - 2.5 ns), so
+       an edge in the wrong slot moves the model's signal with it
+       (``doc/failures/model_fixed_edges.rst``). The logic bench under the planted fault now
+       fails 4,560 checks, reads included.
+     - logic bench and its fault run
+   * - G4
+     - After a trial change of the sequencer RTL the planted logic fault no longer applied,
+       and a fault that cannot apply is not caught.
+     - blocks the fault check
+     - The RTL trial was not kept (G7), and the patch applies to the RTL as it stands.
+     - faults check of ``signoff run signoff/nunvex.toml``
+   * - G5
+     - The datasheet named CI for figures of the model, left the model, logic and flow rows
+       pending, listed open items that were closed, and the README said the model was not built.
+     - misleads
+     - Each figure names the command that made it, the tables hold the runs' figures, and the
+       open items follow ``signoff/pending``.
+     - ``doc/datasheet.rst``, README
+   * - G6
+     - The CPU ledger still held projections for the new benches.
+     - misleads
+     - The ledger holds the measured runs and the CI total.
+     - ``doc/cpu_ledger.rst``
+   * - G7
+     - Found while mending the flow: the routed sequencer misses setup at the slow Liberty
+       corner (-0.749 ns) and hold at the fast one (-0.014 ns). Three RTL attempts met both,
+       but took the power bench at tt to 261.9 to 281.3 uA, over the 260 uA row.
+     - blocks flow_setup_slack and flow_hold_slack
+     - None in this change. The RTL stays, both rows are pending with their figures, and the
+       lever is the access-scheme change that the supply current already needs
+       (``doc/failures/slot_flop_setup.rst``).
+     - flow bench; power bench at tt

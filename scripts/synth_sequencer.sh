@@ -1,5 +1,6 @@
 #!/bin/sh
 # Synthesises the sequencer to sky130_fd_sc_hd and writes its transistor netlist.
+# With "routed NETLIST FOLDER" it writes the transistor netlist of a routed gate netlist instead.
 set -eu
 
 cd "$(dirname "$0")/.."
@@ -7,6 +8,26 @@ cd "$(dirname "$0")/.."
 KIT=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
 LIB=$KIT/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 mkdir -p build
+
+# Routed netlist, read as it is
+if [ "${1:-}" = routed ]; then
+  routed=${2:?routed needs the gate netlist}
+  folder=${3:?routed needs an output folder}
+  [ -f "$routed" ] || { echo "synth_sequencer: $routed is missing" >&2; exit 1; }
+  mkdir -p "$folder"
+  TMPDIR=/tmp yosys -q -l "$folder/sequencer_routed.log" -p "
+    read_liberty -lib $LIB
+    read_verilog $routed
+    hierarchy -check -top sequencer
+    check -assert -noinit
+    write_json $folder/sequencer.json
+  "
+  python3 scripts/sequencer_spice.py --json "$folder/sequencer.json" \
+    --kit "$KIT/spice/sky130_fd_sc_hd.spice" \
+    --netlist "$folder/sequencer.spice" --cells "$folder/kitcells.spice" \
+    --source "scripts/synth_sequencer.sh routed from $routed"
+  exit 0
+fi
 
 # Clock inverters and buffers are kept for the instantiated clock tree, and the
 # lpflow and zero-drive cells are left out of the random logic.

@@ -1,18 +1,22 @@
-// Self-checking testbench of the access sequencer at 100 MHz clk and 400 MHz phase_clk.
+// Self-checking logic testbench of the Nunvex model and its access sequencer.
 
 `timescale 1ns / 1ps
 `default_nettype none
 
-module sequencer_tb;
+module logic_tb;
 
   localparam int IDLE = 0;
   localparam int READ = 1;
   localparam int WRITE = 2;
 
-  localparam int CYCLES = 400;
-  localparam int RESET_AGAIN = 250;
+  localparam int RESET_CYCLES = 2;
+  localparam int MARCH = 128;
+  localparam int DIRECTED = 30;
+  localparam int CYCLES = 440;
+  localparam int RESET_AGAIN = 300;
   localparam real FIRST_EDGE = 10.0;
   localparam real PERIOD = 10.0;
+  localparam real DATA_VALID = 4.5;
   parameter real TOLERANCE = 0.001;
 
   logic       clk = 1'b0;
@@ -22,12 +26,29 @@ module sequencer_tb;
   logic       we = 1'b0;
   logic [4:0] addr = '0;
   logic [7:0] din = '0;
+  wire  [7:0] dout;
 
-  wire       pre_n, sel0, sel0_n, sel1, sel1_n, wen0, wen1, wl_en, row_en, sae;
-  wire [4:1] ra;
-  wire [7:0] wd, wd_n;
+  nunvex_model dut (.*);
 
-  sequencer dut (.*);
+  // Sequencer outputs and model nodes
+  wire       pre_n = dut.control.pre_n;
+  wire       sel0 = dut.control.sel0;
+  wire       sel0_n = dut.control.sel0_n;
+  wire       sel1 = dut.control.sel1;
+  wire       sel1_n = dut.control.sel1_n;
+  wire       wen0 = dut.control.wen0;
+  wire       wen1 = dut.control.wen1;
+  wire       wl_en = dut.control.wl_en;
+  wire       row_en = dut.control.row_en;
+  wire       sae = dut.control.sae;
+  wire [4:1] ra = dut.control.ra;
+  wire [7:0] wd = dut.control.wd;
+  wire [7:0] wd_n = dut.control.wd_n;
+
+  wire [15:0] word_line = dut.word_line;
+  wire        precharge_on = dut.precharge_on;
+  wire        sense_enable = dut.sense_enable;
+  wire [1:0]  write_on = dut.write_on;
 
   // Clocks
   initial forever begin
@@ -52,9 +73,12 @@ module sequencer_tb;
   logic       idle_we [CYCLES];
   logic       in_reset [CYCLES];
   logic [7:0] written [CYCLES];
+  logic [7:0] read_value [CYCLES];
+  logic [7:0] held_before [CYCLES];
 
   int failures = 0;
   int checks = 0;
+  int reads_checked = 0;
   int reset_unknown = 0;
   logic [47:0] unknown_seen = '0;
 
@@ -68,8 +92,30 @@ module sequencer_tb;
     return FIRST_EDGE + n * PERIOD;
   endfunction
 
-  // Directed transitions first, then seeded random operations
-  localparam int DIRECTED = 30;
+  function automatic logic [7:0] checkerboard(input logic [4:0] address);
+    return ((address[4:1] + address[0]) % 2) ? 8'hff : 8'h00;
+  endfunction
+
+  // March of the macro bench: checkerboard written ascending, then each word read and
+  // written inverted ascending, then the inverse read descending.
+  task automatic march_step(input int step, output int op, output logic [4:0] address,
+                            output logic [7:0] value);
+    if (step < 32) begin
+      op = WRITE;
+      address = step;
+      value = checkerboard(address);
+    end else if (step < 96) begin
+      address = (step - 32) / 2;
+      op = step % 2 ? WRITE : READ;
+      value = step % 2 ? ~checkerboard(address) : checkerboard(address);
+    end else begin
+      op = READ;
+      address = 127 - step;
+      value = ~checkerboard(address);
+    end
+  endtask
+
+  // Directed transitions after the march, then seeded random operations
   // I idle, R read, W write; addresses are listed last first
   localparam string DIRECTED_KIND = "IIRRWRWWIRIWIIRRRWIWRIRWWRIIWR";
   localparam logic [149:0] DIRECTED_ADDR = {
@@ -79,31 +125,56 @@ module sequencer_tb;
 
   initial begin : build_sequence
     int seed;
+    int op;
+    int step;
+    logic [4:0] address;
     logic [7:0] value;
+    logic [7:0] memory [32];
+    logic [7:0] last_read;
+    logic [7:0] march_value;
     seed = 20261;
 
     for (int n = 0; n < CYCLES; n++) begin
-      if (n < DIRECTED) begin
-        kind[n]  = DIRECTED_KIND[n] == "R" ? READ : DIRECTED_KIND[n] == "W" ? WRITE : IDLE;
-        where[n] = DIRECTED_ADDR[5 * n +: 5];
+      step = n - RESET_CYCLES;
+      data[n] = $random(seed);
+      if (step >= 0 && step < MARCH) begin
+        march_step(step, op, address, march_value);
+        kind[n] = op;
+        where[n] = address;
+        if (op == WRITE)
+          data[n] = march_value;
+      end else if (step >= MARCH && step < MARCH + DIRECTED) begin
+        step = step - MARCH;
+        kind[n] = DIRECTED_KIND[step] == "R" ? READ : DIRECTED_KIND[step] == "W" ? WRITE : IDLE;
+        where[n] = DIRECTED_ADDR[5 * step +: 5];
       end else begin
-        kind[n]  = ($unsigned($random(seed)) % 5) < 2 ? READ
-                 : ($unsigned($random(seed)) % 3) < 2 ? WRITE : IDLE;
+        kind[n] = ($unsigned($random(seed)) % 5) < 2 ? READ
+                : ($unsigned($random(seed)) % 3) < 2 ? WRITE : IDLE;
         where[n] = $random(seed);
       end
-      data[n]     = $random(seed);
-      idle_we[n]  = $random(seed);
-      in_reset[n] = n < 2 || n == RESET_AGAIN;
+      idle_we[n] = $random(seed);
+      in_reset[n] = n < RESET_CYCLES || n == RESET_AGAIN;
       if (in_reset[n])
         kind[n] = IDLE;
     end
 
+    // Expected register and read data; the array keeps its data through reset
     value = '0;
+    last_read = 'x;
+    for (int a = 0; a < 32; a++)
+      memory[a] = 'x;
     for (int n = 0; n < CYCLES; n++) begin
+      held_before[n] = last_read;
+      read_value[n] = 'x;
       if (in_reset[n])
         value = '0;
-      else if (kind[n] == WRITE)
+      else if (kind[n] == WRITE) begin
         value = data[n];
+        memory[where[n]] = data[n];
+      end else if (kind[n] == READ) begin
+        read_value[n] = memory[where[n]];
+        last_read = memory[where[n]];
+      end
       written[n] = value;
     end
   end
@@ -154,7 +225,7 @@ module sequencer_tb;
     return $rtoi($floor((time_ns - FIRST_EDGE + TOLERANCE) / PERIOD));
   endfunction
 
-  // Edge times
+  // Sequencer edge times
   // Every change of an output must fall on a slot edge of the table with the level
   // that the table gives after it, and every such edge must occur.
   logic [4:0] seen [10];
@@ -209,6 +280,120 @@ module sequencer_tb;
 
   always @(ra or wd or wd_n) data_seen();
 
+  // Slot order at the array
+  // The model's word lines, precharge, sense enable and write drivers are checked as
+  // they move, and each access is checked at the end of its cycle for what it opened.
+  logic [15:0] rows_opened [CYCLES];
+  logic        sensed [CYCLES];
+  logic [1:0]  halves_written [CYCLES];
+
+  initial
+    for (int n = 0; n < CYCLES; n++) begin
+      rows_opened[n] = '0;
+      sensed[n] = 1'b0;
+      halves_written[n] = '0;
+    end
+
+  // The cycle of an array event, or -1 where it is not judged
+  function automatic int array_cycle();
+    int  n;
+    real offset;
+    n = cycle_at($realtime);
+    offset = $realtime - cycle_start(n);
+    return n >= 0 && n < CYCLES && judged_at(n, offset) ? n : -1;
+  endfunction
+
+  logic [15:0] word_line_before = '0;
+
+  always @(word_line) begin : word_line_moved
+    int n;
+    logic [15:0] opened;
+    opened = word_line & ~word_line_before;
+    word_line_before = word_line;
+    n = array_cycle();
+    if (n >= 0) begin
+      checks++;
+      if ($isunknown(word_line))
+        fail($sformatf("word lines unknown (%b) in cycle %0d", word_line, n));
+      if (opened != 0) begin
+        rows_opened[n] = rows_opened[n] | opened;
+        if (precharge_on !== 1'b0)
+          fail($sformatf("word lines %h opened while the bitlines precharge in cycle %0d", opened, n));
+        if (kind[n] == IDLE)
+          fail($sformatf("word lines %h opened in idle cycle %0d", opened, n));
+      end
+    end
+  end
+
+  always @(posedge precharge_on) begin : precharge_returned
+    int n;
+    n = array_cycle();
+    if (n >= 0) begin
+      checks++;
+      if (word_line !== '0)
+        fail($sformatf("precharge returned with word lines %h open in cycle %0d", word_line, n));
+    end
+  end
+
+  always @(posedge sense_enable) begin : sense_fired
+    int n;
+    n = array_cycle();
+    if (n >= 0) begin
+      checks++;
+      sensed[n] = 1'b1;
+      if (kind[n] != READ)
+        fail($sformatf("sense enable in cycle %0d, which is no read", n));
+      if (rows_opened[n] == '0)
+        fail($sformatf("sense enable before any word line in cycle %0d", n));
+    end
+  end
+
+  always @(write_on) begin : write_driven
+    int n;
+    n = array_cycle();
+    if (n >= 0) begin
+      checks++;
+      halves_written[n] = halves_written[n] | write_on;
+      if (write_on !== 2'b00 && kind[n] != WRITE)
+        fail($sformatf("write drivers %b on in cycle %0d, which is no write", write_on, n));
+    end
+  end
+
+  task automatic check_access(input int n);
+    logic [15:0] row;
+    row = 16'b1 << where[n][4:1];
+    checks += 3;
+    if (rows_opened[n] !== (kind[n] == IDLE ? 16'b0 : row))
+      fail($sformatf("cycle %0d (%0d) opened word lines %h, expected %h", n, kind[n], rows_opened[n],
+                     kind[n] == IDLE ? 16'b0 : row));
+    if (sensed[n] !== (kind[n] == READ))
+      fail($sformatf("cycle %0d (%0d) sensed %b", n, kind[n], sensed[n]));
+    if (halves_written[n] !== (kind[n] == WRITE ? 2'b01 << where[n][0] : 2'b00))
+      fail($sformatf("cycle %0d (%0d) drove write halves %b", n, kind[n], halves_written[n]));
+  endtask
+
+  // Read data
+  // dout must hold the word read at DATA_VALID after clk and keep it until the next
+  // read; samples between 3.4 ns and DATA_VALID of a read cycle are left out because
+  // dout may move there.
+  task automatic check_read(input int n);
+    checks++;
+    reads_checked++;
+    if (dout !== read_value[n])
+      fail($sformatf("dout is %h at %0.1f ns in read %0d of address %0d, expected %h",
+                     dout, DATA_VALID, n, where[n], read_value[n]));
+  endtask
+
+  task automatic check_held(input int n, input real offset);
+    logic [7:0] value;
+    value = kind[n] == READ && offset > DATA_VALID ? read_value[n] : held_before[n];
+    if ($isunknown(value) || (kind[n] == READ && offset > 3.4 && offset < DATA_VALID))
+      return;
+    checks++;
+    if (dout !== value)
+      fail($sformatf("dout is %h at %0.2f ns into cycle %0d, expected %h held", dout, offset, n, value));
+  endtask
+
   // Checks within each cycle
   task automatic check_levels(input int n, input real offset);
     int op;
@@ -231,6 +416,7 @@ module sequencer_tb;
       fail($sformatf("ra is %h in cycle %0d, expected %h", ra, n, where[n][4:1]));
     if (wd !== written[n] || wd_n !== ~written[n])
       fail($sformatf("wd is %h in cycle %0d, expected %h", wd, n, written[n]));
+    check_held(n, offset);
   endtask
 
   task automatic check_reset_state(input int n);
@@ -241,6 +427,9 @@ module sequencer_tb;
                      {pre_n, row_en, wl_en, sae, wen0, wen1, sel0, sel1}, {sel0_n, sel1_n}, ra, wd));
   endtask
 
+  // Reset test
+  // Every sequencer output must be known from the first cycle after reset on. dout is
+  // not counted, because the output latch holds nothing until the first read.
   task automatic note_unknown;
     logic [47:0] outputs;
     outputs = {pre_n, sel0, sel0_n, sel1, sel1_n, wen0, wen1, wl_en, row_en, sae, ra, wd, wd_n};
@@ -278,14 +467,24 @@ module sequencer_tb;
     end
   end
 
-  // Checks at fixed points of each cycle and, at its end, of its edges
+  // Checks at fixed points of each cycle, the read at DATA_VALID, and at its end the
+  // edges and the access
   initial begin : checking
+    real now;
     #(FIRST_EDGE);
     for (int n = 0; n < CYCLES; n++) begin
       for (int index = 0; index < 10; index++)
         seen[index] = '0;
+      now = 0.0;
       for (int k = 0; k < 12; k++) begin
-        #(samples[k] - (k == 0 ? 0.0 : samples[k - 1]));
+        if (kind[n] == READ && now < DATA_VALID && samples[k] > DATA_VALID) begin
+          #(DATA_VALID - now);
+          now = DATA_VALID;
+          if (judged(n))
+            check_read(n);
+        end
+        #(samples[k] - now);
+        now = samples[k];
         if (n >= 1)
           note_unknown();
         if (judged_at(n, samples[k]))
@@ -293,15 +492,18 @@ module sequencer_tb;
         else if (in_reset[n] && samples[k] < 7.0)
           check_reset_state(n);
       end
-      #(PERIOD - 0.01 - samples[11]);
-      if (judged(n))
+      #(PERIOD - 0.01 - now);
+      if (judged(n)) begin
         check_edges(n);
+        check_access(n);
+      end
       #0.01;
     end
 
     reset_unknown = $countones(unknown_seen);
     $display("cycles = %0d", CYCLES);
     $display("checks = %0d", checks);
+    $display("reads_checked = %0d", reads_checked);
     $display("failures = %0d", failures);
     $display("reset_unknown = %0d", reset_unknown);
     $finish;

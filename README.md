@@ -35,8 +35,10 @@ thresholds, not by extrapolation.
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration inside `make check`, in
-the CI run of commit a38fd44 on a clean clone. The column and the sense amplifier are drawn
+Every transistor figure below comes from the `signoff run` of each configuration inside `make
+check`, in the CI run of commit 33a0457 on a clean clone (the same figures as that of a38fd44).
+The sequencer, cells and decks that they simulate are unchanged since. The model, logic and flow
+rows come from the runs named in the text after the table, which CI repeats. The column and the sense amplifier are drawn
 (`doc/layout.rst`) and every bench simulates them as Magic extracts them (capacitance only),
 with the decoder, word-line drivers, output latches and sequencer as transistor schematics. The
 figure in parentheses is the schematic with estimated wire loads, from the CI run of commit
@@ -56,6 +58,14 @@ because the drawn blocks have lost their wire-load capacitors.
 | supply current, alternating read and write (supply_current) | at most 260 uA | 256.3 (237.8) | | | | |
 | sense amplifier offset sigma, own row of `signoff/sense_amp.toml` | at most 20 mV | 8.5 (40 samples) | 9.4 (20 samples) | 9.8 (20 samples) | | |
 | far cell's write time in the column alone, own row of `signoff/column.toml` | at most 1.2 ns | 0.247 | 0.364 | 0.219 | | |
+| model read access against the transistors (model_agreement), model | at most 10% | 0.47 | 0.15 | 0.35 | 1.00 | 0.76 |
+| model read access, model (transistor read of the far bit) | | 3.241 (3.256) | 3.701 (3.706) | 3.091 (3.102) | 3.425 (3.460) | 3.387 (3.413) |
+| model parameters at ss, own rows: t_wl, t_sae, t_sense, t_out, t_write (ns) | 2.45, 3.3, 0.35, 0.45, 0.9 | | 2.046, 3.063, 0.344, 0.298, 0.277 | | | |
+| failed checks of the logic bench (logic_bench) | 0 | 0 (no corner) | | | | |
+| outputs unknown after reset in Icarus (logic_reset) | 0 | 0 (no corner) | | | | |
+| worst setup slack of the routed sequencer, slow and fast Liberty, 5% derate (flow_setup_slack) | at least 0 ns | -0.749 (slow), **missed** | | | | |
+| worst hold slack, same (flow_hold_slack) | at least 0 ns | -0.014 (fast), **missed** | | | | |
+| violations after detailed routing (flow_route_violations) | 0 | 0 | | | | |
 
 Read access is the worst of three reads of the far column (a 0 after writing 1, a 1 after writing
 0, and the pair partner). CI's setting is slow by 24 to 81 ps against a converged run, 73 ps at ss,
@@ -77,8 +87,30 @@ The cell's crossings of the supply and temperature ranges, and the read, write a
 at the same crossings on the extracted core, meet every row (`doc/crossings.rst`). The long yield
 run (`make yield`, 3,000 samples a region) gives a write-failure probability of 1.7e-22 at ss and
 a read-SNM failure probability of 2.7e-47 at ff, with relative errors of 0.046 and 0.056
-(`doc/yield_results.rst`). The model, the logic bench, the OpenROAD flow and the datasheet are not
-built yet, and `signoff/pending` lists them.
+(`doc/yield_results.rst`).
+
+The real-number model (`model/`) takes its parameters from block simulations at each corner
+inside the `model` bench (`signoff sim signoff/nunvex.toml model --corner C`) and agrees with a
+transistor read within 1% at every corner. That transistor read is cut down to one bit: the
+sequencer, both predecoders, the far row's word-line drivers, the two extracted columns of bit 7,
+the extracted sense amplifier and one output latch. The other 14 columns hang on the far word
+line as their measured word-line capacitance and the other 7 amplifiers on sense enable in the
+same way, so the far word line and sense enable carry their real loads. It reads 16 to 33 ps
+slower than the read bench, because it simulates the kit cells with junction areas
+(`model/README.md`). The split of I_read over C_bl exceeds vdd before sense enable at every
+corner, so access is set by the phase-clock edge to sense enable. `make model-range` runs the
+model bench over 1.62 to 1.98 V and -40 to 125 C at tt, ss and ff (`doc/model_range.rst`), and
+`doc/datasheet.rst` gathers every figure.
+
+The logic bench (`benches/logic.sh`, `signoff sim signoff/nunvex.toml logic --corner tt`) runs the
+128-cycle march and 440 cycles of directed and random accesses through the model around the
+sequencer RTL and checks every read, every output level and the slot order. The routed
+sequencer (`flow/run.sh`, the `flow` bench) routes with no violation but misses setup at the slow
+Liberty corner by 0.749 ns and hold at the fast one by 0.014 ns. Three recorded attempts
+(`doc/failures/slot_flop_setup.rst`) met both, but only with parts that took the power bench to
+261.9 uA and more, over the 260 uA row, so the RTL is unchanged and both rows stay in
+`signoff/pending`. The routed netlist in place of the synthesised one, run once outside CI, reads
+in time but draws more supply current (`doc/routed_sequencer.rst`).
 
 The macro-level decks name the column's inner nets as signoff names them in the extraction
 (`xr0_q` for `xr0.q`), so `signoff sim ... --schematic` no longer runs them.
@@ -104,8 +136,8 @@ pytest run took 48 s.
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice,
-Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout and the SKY130 PDK under
-`$PDK_ROOT`. `make` puts numpy, scipy, pytest and matplotlib into a virtual environment under
+Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`. `make` puts numpy, scipy, pytest and matplotlib into a virtual environment under
 `build/`, synthesises the sequencer, writes its transistor netlist there and draws the column
 and the sense amplifier into `build/gds/`.
 
@@ -113,6 +145,9 @@ and the sense amplifier into `build/gds/`.
 |---|---|
 | `make macro` | the main job: set-up, then the whole macro's 128-cycle march at tt (about 25 minutes on one core) |
 | `make check` | set-up, the tests (pytest), `signoff run` on every configuration in `signoff/`, then the open items |
+| `make model-range` | the model bench at 27 points of process, supply and temperature, written to `doc/model_range.rst` and `doc/model_range.csv` (about 22 CPU minutes) |
+| `make flow` | the sequencer through OpenROAD-flow-scripts in `build/flow`, with its slack and violations |
+| `make plots` | the datasheet's plots in `doc/`, from a snm run at five corners, one read at ss and the yield run's sample files |
 | `make yield` | the long estimator run, 3,000 samples a region at ss (write) and ff (read SNM), with a 3,000-point sphere check a region and 2,000 plain Monte Carlo cells at ff, written to `doc/yield_results.rst` (80.5 minutes on 2 workers) |
 
 `.ci/run` installs what is missing, calls `make check` and prints the wall time and the CPU
@@ -128,9 +163,11 @@ specification that is not built yet.
 | `cells/` | one hand-written subcircuit a block, and the array and macro netlists typed by `scripts/gen_netlists.py` |
 | `layout/` | the Magic scripts that draw the column and the sense amplifier |
 | `rtl/` | the sequencer |
-| `benches/` | ngspice decks, the macro-level ones typed by `benches/gen_benches.py` |
+| `model/` | the real-number model of the macro and its testbench |
+| `flow/` | the OpenROAD flow of the sequencer, its constraints and its timing script |
+| `benches/` | ngspice decks, the macro-level ones typed by `benches/gen_benches.py`, the model bench and the logic testbench |
 | `yieldest/` | the importance-sampling estimator and the butterfly measurement |
 | `signoff/` | the sign-off configurations (the macro, and the drawn column and sense amplifier), the locked limits and the pending list |
 | `scripts/` | synthesis, netlist writers, the layout pictures and the bitline share of the power bench |
-| `tests/` | pytest tests, the sequencer testbench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the drawn core, the design review table, the CPU ledger, the numerical error of read access, the crossings, the yield record and the notes on design failures |
+| `tests/` | pytest tests, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | the datasheet and its plots, the drawn core, the routed sequencer, the design review table, the CPU ledger, the numerical error of read access, the crossings, the yield record and the notes on design failures |

@@ -1,0 +1,112 @@
+# Real-number model of the Nunvex read and write
+
+`nunvex_model.sv` is the macro's timing view for logic simulation. It wraps the real access
+sequencer (`rtl/sequencer.sv`, or the synthesised `build/sequencer.v`) and replaces the decoder,
+array, bitlines, sense amplifiers and output latches by a few equations whose parameters are
+characterised from transistor simulations at each corner. The model has the macro's ports and
+reads its parameters from a text file given as `+params=PATH`.
+
+## Operation
+
+The word line opens `t_wl_ns` after the clk rise at the far end of the row, and the sense enable
+reaches the amplifiers `t_sae_ns` after it. Both are phase_clk edges that the sequencer gates, at
+1.25 ns and 2.5 ns after clk, so the model applies `t_wl_ns - 1.25` after the sequencer's own
+word-line edge and `t_sae_ns - 2.5` after its sense-enable edge, and the same delays to the closing
+edges. A sequencer that opens a gate in the wrong slot moves the model's word line or sense enable
+with it. The bitline split at sense enable is
+
+    split = (i_read (t_sae - t_wl) - n i_leak (t_sae - t_release)) / c_bl
+
+where n is the number of cells in the read column that hold the opposite value and t_release is
+the precharge release. The split is clipped at vdd. The latch then decides in
+
+    t_decide = t_sense + tau_sense ln(split_ref / split)
+
+and dout follows `t_out_ns` later. The fit runs from `split_low_mv` (20 mV) to `split_ref_mv`, and
+the model does not extrapolate below it. A write lands in every cell of the open row and selected half
+once the word line and the write driver have both been on for `t_write_ns`, and a shorter pulse
+leaves the cells as they were.
+
+A read drives the affected dout bits to x when its split is below `v_resolve_mv` or below
+`split_low_mv`, when no word
+line is open or the open rows disagree, when sense enable ends before the latch has decided, or when
+a read cycle passes without sense enable. The model prints a line starting `nunvex_model:` for each
+of these, and for a write pulse too short to cross. dout is x from power-up until the first read,
+because the output latch has no reset.
+
+## Parameters
+
+| name | meaning | characterised by (benches/model_bench.py) | plan's budget at ss |
+|---|---|---|---|
+| vdd_v | supply | the corner | 1.62 |
+| t_wl_ns | clk rise to the far word line at 50% | sequencer, predecoders and the far row's drivers, 16 columns' word-line load | 2.45 |
+| t_sae_ns | clk rise to sense enable at 50% | same run, 8 amplifiers and output latches as load, 16 fF of line | 3.30 |
+| i_read_ua | cell read current while the bitline falls 0.3 V from vdd | extracted bit pair with the word line on and off | 15 or more |
+| i_leak_ua | leak of one unaccessed cell onto the bitline it does not pull | extracted column, both bitlines held, every cell at 1 | 0.067 or less |
+| c_bl_ff | bitline with its mux half, data line and amplifier input | extracted bit pair, bitline ramped with the word line off | 25 |
+| t_sense_ns | sense enable at 50% to the latch output at 50%, at split_ref_mv | extracted amplifier and output latch, data lines behind c_bl | 0.35 |
+| split_ref_mv | the model's own split at this corner, at most 0.9 vdd | computed from the rows above | 510 |
+| tau_sense_ns | growth of the decision time with ln(split_ref / split) | same, at split_low_mv | (flat) |
+| split_low_mv | smallest split of the decision fit, below which the model reads x | set by the bench, 20 mV | 128 |
+| v_resolve_mv | smallest split read correctly both ways within the 2.5 ns slot | same, bisection in 1.25 mV steps | 128 |
+| t_out_ns | latch output at 50% to dout at 50% into a flip-flop and 13 fF | same | 0.45 |
+| t_write_ns | far word line at 50% to the far cell's crossing, worse data | extracted column, real driver and write-enable gate | 0.9 |
+
+`tests/cases/model_budget.params` holds the budget values, which give a read access of exactly
+4.10 ns and a split of 378 mV. The logic bench runs the model on that file.
+
+## Signals for testbenches
+
+| signal | type | meaning |
+|---|---|---|
+| word_line[15:0] | logic | far end of each word line, 1 = open |
+| precharge_on | logic | 1 while the bitlines are precharged |
+| sense_enable | logic | sense enable at the far amplifier |
+| write_on[1:0] | logic | write drivers of column half 0 and 1 on |
+| split_mv | real | smallest bitline split of the last read, at sense enable |
+
+## Model bench
+
+The `model` bench of `signoff/nunvex.toml` characterises the parameters at its corner, writes them
+to `model.params` in its run folder, runs `model_tb.sv` in Icarus and runs a transistor read beside
+it. Both read the far cell of bit 7 (address 31, holding 1 with the 15 other cells of its column
+at 0) and then its pair partner (address 30, holding 0 with its column at 1), so dout rises and
+then falls, and each access is the later of the two. The bench prints every parameter,
+`access_ns` (model), `transistor_access_ns` and `access_error_pct`, which the specification's
+model_agreement row holds to 10%.
+
+The transistor read is cut down to one bit: the sequencer (kit cells as transistors, from
+`build/sequencer.spice` and `build/kitcells.spice`), both predecoders, the seven word-line drivers
+on the far row's predecode lines, columns 14 and 15 and the sense amplifier as Magic extracts
+them, the output latch and the dout load. The far word line keeps its real load, because the
+other 14 columns hang on it as their measured word-line capacitance, and sense enable carries the
+other 7 amplifiers in the same way. Lines off the read path (precharge, selects, write enables and
+write data) carry the sequencer bench's estimated loads.
+
+| corner | t_wl (ns) | t_sae (ns) | t_sense (ns) | t_out (ns) | t_write (ns) | model access (ns) | transistor access (ns) | error (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.775 | 2.851 | 0.194 | 0.199 | 0.169 | 3.241 | 3.256 | 0.47 |
+| ss | 2.046 | 3.063 | 0.344 | 0.298 | 0.277 | 3.701 | 3.706 | 0.15 |
+| ff | 1.676 | 2.796 | 0.138 | 0.158 | 0.155 | 3.091 | 3.102 | 0.35 |
+| fs | 1.872 | 2.921 | 0.266 | 0.241 | 0.233 | 3.425 | 3.460 | 1.00 |
+| sf | 1.893 | 2.935 | 0.215 | 0.240 | 0.187 | 3.387 | 3.413 | 0.76 |
+
+Each row is one run of `signoff sim signoff/nunvex.toml model --corner CORNER --out build/model_CORNER`
+(extracted column and sense amplifier, schematic decoder, output latch and sequencer). Each took
+39 to 45 CPU seconds. The project's own rows hold t_wl, t_sae, t_sense, t_out and t_write to the
+budgets above at ss, where t_sense has 6 ps to spare. The transistor read's access is 16 to 33 ps
+above the read bench's, which reads the whole macro and simulates the kit's own cell netlists
+where this bench uses `build/kitcells.spice`.
+
+## Limits
+
+The split grows linearly from the word line's 50% point, which holds while the word line rises
+fast. Under the planted fault `tests/faults/wordline_pullup_minimum.patch` (a minimum-width
+word-line pull-up) the word line reaches 50% 0.75 ns later at ss, the model's split is 675 mV and
+the transistors' 66 mV. Access still agrees within 1%, because the latch decides in about the same
+time at either split, but the model's split must not be read as a margin for a slow word line.
+`v_resolve_mv` is the extracted latch's systematic offset only. The offset from mismatch is
+judged in `signoff/sense_amp.toml`. The word line, sense enable and both reads run at the read
+bench's 100 ps step, so they carry its numerical error (`doc/access_convergence.rst`), the same in
+the model's parameters as in the transistor read. A leak of a few pA a cell or less is within the simulator's
+current tolerance and can print slightly negative. Half-selected cells are taken as undisturbed.
