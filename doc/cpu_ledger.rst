@@ -6,6 +6,17 @@ only 2 cores. Every bench runs single-threaded, so the sum of the CPU seconds of
 CI runs must stay at most 12,000 s. ``.ci/run`` prints that sum as its last line, from the shell's
 own count of the CPU time of every process it waited for.
 
+CI with the model, logic and flow
+--------------------------------
+
+The clean-clone CI run of commit 5f3c956, the first with the model, logic and flow benches and
+the two new planted faults, took 2093 s of wall time on 8 cores, and its processes used
+**11,374 CPU seconds**, 617 s more than the CI run of commit 33a0457 (10,757 s, the same
+benches without the new ones). That leaves 626 s of the 12,000 s. The model bench printed 39.8,
+43.4, 44.4, 43.9 and 46.3 CPU s at tt, ss, ff, fs and sf, the flow took 60 s of wall time on two
+cores and the logic bench about 1 s. The rest of the growth is their fault reruns, the pytest
+files that came with them and the run-to-run spread of the macro bench.
+
 CI on the extracted core
 ------------------------
 

@@ -198,7 +198,8 @@ with it, together with the parts of P1, P3 and P6 that touch the model, the logi
      - ``.ci/run`` prints the CPU time of every process it ran. The clean-clone run of commit
        277c5c1 used 10,651 CPU seconds (``doc/cpu_ledger.rst``), and the README gives the
        figure of the run that made its table. The model bench reads a cut-down path of one bit
-       at about 42 CPU s a corner, and its fault reruns it at ss alone
+       at about 42 CPU s a corner, and its fault reruns it at ss alone. The CI run of commit
+       5f3c956, with the model, logic and flow, used 11,374 CPU seconds
    * - P2
      - Model agreement at ss. A model of word-line delay, split, decision and output that leaves
        out the phase-clock edge to sense enable comes out 11 to 23% short of the transistors',

@@ -115,11 +115,12 @@ in time but draws more supply current (`doc/routed_sequencer.rst`).
 The macro-level decks name the column's inner nets as signoff names them in the extraction
 (`xr0_q` for `xr0.q`), so `signoff sim ... --schematic` no longer runs them.
 
-CI on a clean clone took 1944 s of wall time on 8 cores, and its processes used 10,562 CPU
-seconds, inside the 12,000 s that a 2-core machine can spend in 120 minutes. The table gives the
-wall time of each run in the same CI run, with up to eight benches side by side, so its rows add
-up to more than the CPU total. `doc/cpu_ledger.rst` keeps the ledger and what comes next. The
-pytest run took 48 s.
+CI on a clean clone of commit 5f3c956, the first with the model, logic and flow benches, took
+2093 s of wall time on 8 cores, and its processes used 11,374 CPU seconds, inside the 12,000 s
+that a 2-core machine can spend in 120 minutes (the CI run of 33a0457 before them used 10,757 s).
+The table gives the wall time of each run of the bench figures' CI run (33a0457), with the new
+benches from the run of 5f3c956. Up to eight benches run side by side, so the rows add up to more
+than the CPU total. `doc/cpu_ledger.rst` keeps the ledger. The pytest run took 51 s.
 
 | bench (wall time of one single-threaded run, s) | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|
@@ -132,6 +133,9 @@ pytest run took 48 s.
 | is_write (2 workers) | | 192 | | | |
 | is_snm (2 workers) | | | 146 | | |
 | sense amplifier offset (40 samples at tt, 20 at ss and ff, 3 each) | 231 in all | | | | |
+| model (its own CPU count, s) | 39.8 | 43.4 | 44.4 | 43.9 | 46.3 |
+| logic bench | 1 | | | | |
+| OpenROAD flow of the sequencer (2 cores, 73 CPU s) | 60 | | | | |
 
 ## Use
 
