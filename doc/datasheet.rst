@@ -393,7 +393,7 @@ its cell is silent, the table says so.
      - a 16-cell column keeps 14 mean leakers beside the worst one
 
 The leakage figures are the model bench's leakage and read-current parameters at the two 125 C
-corners (CI, extracted column). With L = 16 and the report's 100-times worst cell, the guideline
+corners (model bench, extracted column). With L = 16 and the report's 100-times worst cell, the guideline
 asks the worst-case read current to exceed the margin factor times 114 mean cell leakages. The
 table sets the nominal read current against that sum, so the ratio is the margin factor that a
 nominal cell leaves. A 6.4-sigma weak cell reads with less current, and the ratio shows how much
@@ -409,19 +409,19 @@ of it may go.
    * - mean leakage of one unaccessed cell onto its bitline (nA)
      - 0.060
      - 0.086
-     - CI, model bench
+     - model bench
    * - leakage of 15 unaccessed cells holding opposite data (nA)
      - 0.89
      - 1.28
-     - CI, model bench
+     - model bench
    * - read current of the accessed cell (uA)
      - 185.7
      - 115.4
-     - CI, model bench
+     - model bench
    * - nominal read current over 114 mean leakages
      - 27,000
      - 11,800
-     - CI, model bench
+     - model bench
 
 The column leaks four orders of magnitude less than it reads, so the guideline holds with room
 for a weak cell's read current and for leakage far above the mean. On transistors the split bench already reads a cell against 15 cells holding opposite data at
