@@ -55,6 +55,8 @@ module nunvex_model (
   real split_ref_mv;
   real tau_sense_ns;
   real split_low_mv;
+  real word_line_delay = 0.0;
+  real sense_delay = 0.0;
   real v_resolve_mv;
   real t_out_ns;
   real t_write_ns;
@@ -135,6 +137,8 @@ module nunvex_model (
       $fatal(1, "nunvex_model: c_bl_ff, split_ref_mv, split_low_mv and vdd_v must be positive");
     if (t_wl_ns < WORD_SLOT_NS || t_sae_ns < SENSE_SLOT_NS)
       $fatal(1, "nunvex_model: t_wl_ns and t_sae_ns must lie after their phase_clk edges");
+    word_line_delay = t_wl_ns - WORD_SLOT_NS;
+    sense_delay = t_sae_ns - SENSE_SLOT_NS;
   end
 
   // Word lines
@@ -143,8 +147,6 @@ module nunvex_model (
   // t_wl is applied after whatever edge the sequencer gives, and the same delay to the
   // closing edge. A sequencer that opens the gate in the wrong slot moves the word line
   // with it. Sense enable is handled in the same way from its 2.5 ns edge.
-  real word_line_delay = 0.0;
-  real word_gate_time = -1.0;
   logic [ROWS-1:0] row_decoded;
   logic [ROWS-1:0] word_line = '0;
 
@@ -152,23 +154,14 @@ module nunvex_model (
     for (int r = 0; r < ROWS; r++)
       row_decoded[r] = wl_en && row_en && (ra == 4'(r));
 
-  always @(row_decoded) begin
-    if (wl_en === 1'b1 && $realtime != word_gate_time) begin
-      word_gate_time = $realtime;
-      word_line_delay = t_wl_ns - WORD_SLOT_NS;
-    end
+  always @(row_decoded)
     word_line <= #(word_line_delay) row_decoded;
-  end
 
   // Sense enable at the far amplifier
-  real sense_delay = 0.0;
   logic sense_enable = 1'b0;
 
-  always @(sae) begin
-    if (sae === 1'b1)
-      sense_delay = t_sae_ns - SENSE_SLOT_NS;
+  always @(sae)
     sense_enable <= #(sense_delay) sae;
-  end
 
   // Precharge and write drivers
   logic       precharge_on;
