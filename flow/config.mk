@@ -26,7 +26,7 @@ export PRE_FLOORPLAN_TCL = $(NUNVEX_ROOT)/flow/pre_floorplan.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(NUNVEX_ROOT)/flow/post_cts.tcl
 export NUNVEX_SDC = $(NUNVEX_ROOT)/flow/constraint.sdc
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.0
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
 
@@ -34,19 +34,13 @@ export OR_SEED = 7
 export SKIP_REPORT_METRICS = 1
 
 # Ports
-# The RTL drives every output through its own line driver (inv_8 on sae, buf_4 on
-# pre_n), so the outputs get no port buffer, which would put a buf_2 in front of the
-# line. The inputs get a plain buffer, because left to itself buffer_ports picks
-# clkdlybuf4s15_1, a delay cell.
-export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_2
+# The RTL drives every output through its own line driver, and the inputs come from the
+# bench's or the controller's own drivers, so no port gets a buffer.
+export DONT_BUFFER_PORTS = 1
 
 # Clock tree
-# The slot gates depend on phase_clk reaching them ahead of phase_n and phase_late,
-# which the RTL builds with its own inverters. A tree on phase_clk with delay buffers
-# toward the gates turns that order round, so the tree is built on clk alone.
-# The clk tree has 18 sinks in 50 um, and its latency delays every registered output
-# against the word-line pulse, so it is one cluster of clkbuf_4 with no delay buffers
-# for balancing and no dummy loads.
-export CTS_ARGS = -repair_clock_nets -clk_nets clk -dont_use_dummy_load -no_insertion_delay \
-  -sink_clustering_enable -sink_clustering_size 30 -sink_clustering_max_diameter 100 \
-  -buf_list {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8} -root_buf sky130_fd_sc_hd__clkbuf_4
+# clk reaches its sinks from the RTL's own clkbuf_4 and phase_clk from the phase inverter,
+# so there is no tree to build. CTS is pointed at the clk port, whose one sink is that
+# buffer.
+export CTS_ARGS = -clk_nets clk -dont_use_dummy_load -no_insertion_delay \
+  -buf_list {sky130_fd_sc_hd__clkbuf_4} -root_buf sky130_fd_sc_hd__clkbuf_4

@@ -3,97 +3,72 @@
 current_design sequencer
 
 # Clocks
-# phase_clk rises on every clk rise, so the two are timed as one synchronous family.
+# phase_clk rises on every clk rise, so the two are timed as one synchronous family. The
+# pins may be up to 0.1 ns apart either way, which the inter-clock uncertainty carries on
+# top of 0.05 ns of jitter.
 create_clock -name clk -period 10.0 -waveform {0 5.0} [get_ports clk]
 create_clock -name phase_clk -period 2.5 -waveform {0 1.25} [get_ports phase_clk]
-set_clock_uncertainty -setup 0.1 [all_clocks]
-set_clock_uncertainty -hold 0.05 [all_clocks]
+set jitter 0.05
+set skew 0.1
+set_clock_uncertainty $jitter [all_clocks]
+foreach {from to} {clk phase_clk phase_clk clk} {
+  set_clock_uncertainty -from [get_clocks $from] -to [get_clocks $to] [expr {$jitter + $skew}]
+}
 if { [info exists ::clock_tree_built] && $::clock_tree_built } {
   set_propagated_clock [all_clocks]
 }
 
-# Slot gates
-# Each gate passes phase_clk, phase_n or a pulse made from them while its enable holds
-# still. OpenSTA infers no gating check on these plain NAND, AND and o21ai cells, so
-# each enable gets a data check against the clock pin of its own gate. A data check is
-# zero-cycle, which puts the setup reference half a phase_clk period before the launch,
-# so setup is moved to the next opening edge and hold to the closing edge of the launch.
-set gate_setup 0.1
-set gate_hold 0.05
-set gated {}
+# Sense enable loop
+# The a21oi holds sense enable through its own A1 input, so that arc is cut. The set arc
+# (B1, the sense gate's pulse) and the reset arc (A2, clk) are timed.
+set_disable_timing -from A1 -to Y [get_cells sense_hold]
 
-proc gate_check { clock_pin enable_pin opening closing } {
-  upvar gate_setup gate_setup gate_hold gate_hold gated gated
-  set_data_check -${opening}_from [get_pins $clock_pin] -to [get_pins $enable_pin] \
-    -setup $gate_setup -clock phase_clk
-  set_data_check -${closing}_from [get_pins $clock_pin] -to [get_pins $enable_pin] \
-    -hold $gate_hold -clock phase_clk
-  lappend gated $enable_pin
-}
+# Request latches into the access window
+# window_flop samples on every phase_clk fall, but access_l and write_l matter only at the
+# 8.75 ns fall (a read's window) and at 1.25 ns (a write's), because clk_seen is high at the
+# 3.75 and 6.25 ns falls and holds the window shut. The latches open at the clk fall, so the
+# first fall that uses them is 8.75 ns, the second after it.
+set request_latches [get_pins {access_latch/Q write_latch/Q}]
+set_multicycle_path -setup 2 -through $request_latches -to [get_pins window_flop/D]
+set_multicycle_path -hold 1 -through $request_latches -to [get_pins window_flop/D]
 
-# AND-type gates open on the rising clock pin
-foreach gate {word_first_gate sense_second_gate word_second_gate clear_gate} {
-  gate_check $gate/A $gate/B rise fall
-}
-gate_check sense_first_gate/A1 sense_first_gate/B1 rise fall
+# write_l enables the word gate only at its 1.25 ns opening. At the 6.25 and 8.75 ns
+# openings the window is low, so the gate is shut whatever write_l does.
+set_multicycle_path -setup 3 -through [get_pins write_latch/Q] -to [get_pins word_gate/GATE]
+set_multicycle_path -hold 2 -through [get_pins write_latch/Q] -to [get_pins word_gate/GATE]
 
-# sense_first_gate passes phase_clk OR phase_late, so slot_s1 must also hold until
-# phase_late falls, one inverter after the slot flip-flops are clocked.
-set_data_check -fall_from [get_pins sense_first_gate/A2] -to [get_pins sense_first_gate/B1] \
-  -hold $gate_hold -clock phase_clk
-
-# Request enables
-# ce_q, we_q and the column bits move only on clk and enable the pulses of their own
-# access, which open at 1.25 ns (word line, write drivers) and 2.5 ns (sense enable,
-# second write slot). Every pulse of the previous access has closed by 5.0 ns, so only
-# the opening edge binds. The budgets count from the register's clock pin and leave
-# both latencies out, because the pulse reaches these gates about as late after its
-# phase_clk edge (0.49 ns at the slow corner) as clk reaches the registers (0.43 ns).
-set_max_delay 1.25 -ignore_clock_latency -from [get_clocks clk] -to [get_pins {wen0_gate/B wen1_gate/B}]
-set_max_delay 2.5 -ignore_clock_latency -from [get_clocks clk] -to [get_pins {sense_gate/B word_driver/A2}]
-set_false_path -hold -from [get_clocks clk] -to [get_pins {wen0_gate/B wen1_gate/B sense_gate/B word_driver/A2}]
-
-# OpenSTA warns (STA-1551) that these pins are no endpoints, but it applies the
-# multipliers to their data checks.
-set_multicycle_path -setup 1 -to [get_pins $gated]
-set_multicycle_path -hold -1 -to [get_pins $gated]
-
-# Pulse hand-over
-# A write pulse passes from word_first_gate to word_second_gate at 2.5 ns, and a read's
-# sense enable from sense_first_gate to sense_second_gate at 3.75 ns. Each gate that
-# takes over must open before the one that hands over closes, that is phase_clk must
-# rise at word_second_gate before phase_n falls at word_first_gate, and phase_n must
-# rise at sense_second_gate before phase_late falls at sense_first_gate. Both are
-# clock-to-clock checks on the same edge, hence the hold multiplier of -1.
-set_data_check -rise_from [get_pins word_second_gate/A] -fall_to [get_pins word_first_gate/A] \
-  -hold 0.0 -clock phase_clk
-set_data_check -rise_from [get_pins sense_second_gate/A] -fall_to [get_pins sense_first_gate/A2] \
-  -hold 0.0 -clock phase_clk
-set_multicycle_path -hold -1 -to [get_pins {word_first_gate/A sense_first_gate/A2}]
-
-# Precharge release
-# access_clear can fall only at the phase_clk fall at 6.25 ns that ends slot S2, so its
-# release of access_q comes one phase_clk period before the 8.75 ns edge that the
-# timer assumes.
-set_multicycle_path -setup -start 2 -through [get_pins clear_gate/X]
-set_multicycle_path -hold -start 1 -through [get_pins clear_gate/X]
+# Row address before the next write opens
+# The row latches reopen at the clk fall, so a write's window must have closed by then, or
+# the word line of the next row would flash. This is a hold of the window against the fall.
+# A data check pairs each launch with the reference edge before it, so the multicycle of 1
+# pairs the window's fall at 3.75 ns with the clk fall at 5.0 ns.
+set_data_check -fall_from [get_pins row_latch1/GATE_N] -fall_to [get_pins write_gate/A] -setup 0.05
+set_multicycle_path -setup 1 -to [get_pins write_gate/A]
 
 # Inputs
-# The compensator drives ce, we, addr and din from its own clk registers.
+# The compensator drives ce, we, addr, din and rst_n from its own clk registers. rst_n is
+# timed like the others, so its release reaches the reset flip-flop before the clk rise.
 set inputs [get_ports {rst_n ce we addr[*] din[*]}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_4 -pin Y $inputs
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y $inputs
 set_input_delay -max 5.0 -clock clk $inputs
 set_input_delay -min 0.5 -clock clk $inputs
 
-# Outputs
-# Row, column select and precharge release must reach the predecoder and the mux
-# 0.2 ns before the word-line pulse, so they are timed against wl_en as a clock
-# forwarded from the phase_clk fall. The write data need only be on the write drivers
-# 0.2 ns before their own enable (wen0, wen1), which the drivers take last. These
-# clocks are created once the tree is built, because only then are their latencies real.
-set registered [get_ports {pre_n row_en sel0 sel0_n sel1 sel1_n ra[*]}]
-set write_data [get_ports {wd[*] wd_n[*]}]
+# Reset removal
+# If rst_n rises so soon after a clk rise that run_flop still sees the release there, the
+# next access is performed whole instead of dropped whole, because the request latches take
+# run_n only while clk is low. Recovery against the next rise is timed.
+set_false_path -hold -from [get_ports rst_n] -to [get_pins run_flop/RESET_B]
 
+# run_n gates the data gate, so data_clk has no edge on the clk rise that releases it, and
+# the data registers' removal check against that rise has nothing to check.
+set data_resets {}
+foreach pin [get_pins -of_objects [get_nets data_clk]] {
+  set reset [get_pins -quiet [get_full_name [get_cells -of_objects $pin]]/RESET_B]
+  if { [llength $reset] } { lappend data_resets $reset }
+}
+set_false_path -hold -from [get_pins run_flop/CLK] -to $data_resets
+
+# Outputs
 # Loads of the macro's lines, each the wire estimate of cells/array.spice or
 # cells/macro.spice plus the gates it drives at about 1.5 fF a micron of width
 set_load 0.0067 [get_ports {wd[*] wd_n[*]}]
@@ -103,28 +78,44 @@ set_load 0.039 [get_ports pre_n]
 set_load 0.018 [get_ports {ra[*]}]
 set_load 0.024 [get_ports {row_en wl_en}]
 set_load 0.140 [get_ports sae]
+
+# Row, column select and precharge release must reach the predecoder and the mux 0.2 ns
+# before a read's word-line pulse, so they are timed against wl_en as a clock forwarded
+# from the phase_clk fall. A write's window opens later than that pulse, so the read
+# is the binding case. This clock is created once the tree is built, because only then
+# is its latency real. The write data need only be on the write drivers 0.2 ns before
+# their own enable, which the drivers take last. Each gets a data check against the
+# write window's rise at window_flop with no margin, because the two gates and the driver
+# between it and wen add more than 0.2 ns at either corner. A data
+# check is zero-cycle, so the multicycle of 1 moves its reference from the 8.75 ns fall
+# to the 1.25 ns fall that opens the write.
+set registered [get_ports {pre_n sel0 sel0_n sel1 sel1_n}]
+set latched [get_ports {row_en ra[*]}]
+set write_data [get_ports {wd[*] wd_n[*]}]
 if { [info exists ::clock_tree_built] && $::clock_tree_built } {
   create_generated_clock -name word_pulse -source [get_ports phase_clk] -divide_by 1 -invert \
-    [get_ports wl_en]
+    -master_clock phase_clk [get_ports wl_en]
   set_propagated_clock [get_clocks word_pulse]
-  set_output_delay -max 0.2 -clock word_pulse $registered
-  foreach half {0 1} {
-    create_generated_clock -name write_pulse$half -source [get_ports phase_clk] -divide_by 1 \
-      -invert [get_ports wen$half]
-    set_propagated_clock [get_clocks write_pulse$half]
-    set_output_delay -max 0.2 -clock write_pulse$half -add_delay $write_data
-  }
+  set_output_delay -max 0.2 -clock word_pulse [concat $registered $latched]
+
+  # The row latches change only while clk is low, and the word line opens only at 1.25 ns,
+  # so their first binding word-line edge is the one a whole cycle after the clk fall.
+  set_multicycle_path -setup 3 -from [get_clocks clk] -through [get_pins {access_latch/Q row_latch*/Q}] \
+    -to [get_clocks word_pulse]
+  set_multicycle_path -hold 2 -from [get_clocks clk] -through [get_pins {access_latch/Q row_latch*/Q}] \
+    -to [get_clocks word_pulse]
 } else {
-  set_output_delay -max 0.2 -clock phase_clk -clock_fall [concat $registered $write_data]
+  set_output_delay -max 0.2 -clock phase_clk -clock_fall [concat $registered $latched]
 }
-set_output_delay -min 0.0 -clock clk -add_delay [concat $registered $write_data]
+foreach data $write_data {
+  set_data_check -rise_from [get_pins window_flop/Q] -to $data -setup 0.0
+}
+set_multicycle_path -setup 1 -to $write_data
 
-# The precharge release ends on the phase_clk edge at 5.0 ns through the asynchronous
-# clear of access_q. That edge is a clock path, timed by its gate, so it is no data
-# path to the clk-relative output budget. For the same reason access_q is low at
-# every clk edge and can only rise there, so its clock-to-output fall is no path.
-set_false_path -from [get_clocks phase_clk] -to [get_ports {pre_n row_en}]
-set_false_path -from [get_clocks clk] -fall_to [get_ports {pre_n row_en}]
+set_output_delay -min 0.0 -clock clk -add_delay [concat $registered $latched $write_data]
 
-# Reset is asynchronous and released far from any edge by the bench.
-set_false_path -from [get_ports rst_n]
+# pre_n falls (precharge on) after the clk fall and after sae, which feeds its gate, so the
+# sense latch is shut before the lines rise. No word line opens until 1.25 ns of the next
+# cycle, so the fall has no word-line edge to meet. The read bench measures sae falling to
+# precharge starting at the far column instead.
+set_false_path -setup -fall_to [get_ports pre_n]

@@ -1,12 +1,15 @@
 # Hand-placed cells of the RTL
-# The pulse edges and the line drivers are kit cells instantiated in rtl/sequencer.sv.
-# Repair must neither remove nor resize them, because the slot timing and the line
-# drives were chosen with them, and the floorplan's own repair removes buffers.
+# The clock gates, the sense-enable loop, the slot flip-flops and the line drivers are kit
+# cells instantiated in rtl/sequencer.sv. Repair must neither remove nor resize them,
+# because the slot timing and the line drives were chosen with them.
 set_dont_touch [get_cells {
-  phase_inverter phase_delay
-  word_latch word_first_gate word_second_gate word_driver
-  sense_first_gate sense_latch sense_second_gate sense_or sense_gate sense_driver
-  clear_gate pre_driver row_driver
-  sel0_driver sel0_n_driver sel1_driver sel1_n_driver
-  wen0_gate wen0_driver wen1_gate wen1_driver
+  phase_inverter clk_buffer run_flop
+  access_latch write_latch row_latch1 row_latch2 row_latch3 row_latch4
+  clk_sample toggle_flop toggle_inverter copy_flop early_flop window_flop
+  word_gate write_gate word_driver sense_gate sense_hold sense_driver
+  pre_driver row_driver sel0_driver sel0_n_driver sel1_driver sel1_n_driver
+  data_gate wen0_gate wen0_driver wen1_gate wen1_driver
 }]
+
+# The clk buffer's output net is the whole clk tree, so CTS must leave it as it is.
+set_dont_touch [get_nets clk_b]

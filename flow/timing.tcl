@@ -29,3 +29,7 @@ report_check_types -max_slew -max_capacitance -violators
 puts "corner $::env(NUNVEX_CORNER) $library"
 puts "setup_slack [format %.4f [worst_slack -max]]"
 puts "hold_slack [format %.4f [worst_slack -min]]"
+puts "setup_failing [sta::endpoint_violation_count max]"
+puts "hold_failing [sta::endpoint_violation_count min]"
+puts "setup_tns [format %.4f [total_negative_slack -max]]"
+puts "hold_tns [format %.4f [total_negative_slack -min]]"

@@ -31,7 +31,8 @@ module sequencer (
 );
 
   // Clocks
-  // clk is buffered once and reaches every clk sink from that buffer, with no tree.
+  // clk is buffered once for the flip-flops and latches, with no tree. The paths that use
+  // clk as data, the precharge release and the data gate take it from the pin.
   wire phase_n;
   wire clk_b;
 
@@ -69,7 +70,7 @@ module sequencer (
   wire first_half = toggle ^ toggle_copy;
   wire early;
 
-  sky130_fd_sc_hd__dfxtp_1 clk_sample (.CLK(phase_n), .D(clk_b), .Q(clk_seen));
+  sky130_fd_sc_hd__dfxtp_1 clk_sample (.CLK(phase_n), .D(clk), .Q(clk_seen));
   sky130_fd_sc_hd__dfrtp_1 toggle_flop (.CLK(clk_b), .D(toggle_n), .RESET_B(run_n), .Q(toggle));
   sky130_fd_sc_hd__inv_1 toggle_inverter (.A(toggle), .Y(toggle_n));
   sky130_fd_sc_hd__dfrtn_1 copy_flop (.CLK_N(clk_b), .D(toggle), .RESET_B(run_n), .Q(toggle_copy));
@@ -80,7 +81,7 @@ module sequencer (
   // window opens at 8.75 ns of the cycle before, one period ahead of the word gate, and a
   // write's window is the write pulse itself, from 1.25 to 3.75 ns.
   wire window;
-  wire window_next = !clk_seen & access_l & (clk_b ? write_l : !write_l);
+  wire window_next = !clk_seen & access_l & (clk ? write_l : !write_l);
 
   sky130_fd_sc_hd__dfxtp_1 window_flop (.CLK(phase_n), .D(window_next), .Q(window));
 
@@ -100,14 +101,10 @@ module sequencer (
   logic read0_q;
   logic read1_q;
 
-  always_ff @(posedge clk_b or negedge run_n)
-    if (!run_n) begin
-      read0_q <= 1'b0;
-      read1_q <= 1'b0;
-    end else begin
-      read0_q <= access_l & !write_l & !addr[0];
-      read1_q <= access_l & !write_l & addr[0];
-    end
+  always_ff @(posedge clk_b) begin
+    read0_q <= access_l & !write_l & !addr[0];
+    read1_q <= access_l & !write_l & addr[0];
+  end
 
   sky130_fd_sc_hd__buf_2 sel0_driver   (.A(read0_q), .X(sel0));
   sky130_fd_sc_hd__inv_2 sel0_n_driver (.A(read0_q), .Y(sel0_n));
@@ -129,17 +126,19 @@ module sequencer (
   // Precharge and row enable
   // Precharge is released on the clk rise of an access and returns on the clk fall, but not
   // before sense enable has fallen, so the sense latch is never fed a rising data line.
-  sky130_fd_sc_hd__a21o_4 pre_driver (.A1(clk_b), .A2(access_l), .B1(sae), .X(pre_n));
+  sky130_fd_sc_hd__a21o_4 pre_driver (.A1(clk), .A2(access_l), .B1(sae), .X(pre_n));
   sky130_fd_sc_hd__buf_2 row_driver (.A(access_l), .X(row_en));
 
   assign ra = row_l;
 
   // Write data and column, clocked in write cycles only
+  // The data gate takes clk ahead of the buffer, so the write data's hold against din
+  // changing 0.5 ns after the clk rise does not have to cover the buffer as well.
   wire        data_clk;
   logic [7:0] data_q;
   logic       column_q;
 
-  sky130_fd_sc_hd__dlclkp_1 data_gate (.CLK(clk_b), .GATE(ce & we & run_n), .GCLK(data_clk));
+  sky130_fd_sc_hd__dlclkp_1 data_gate (.CLK(clk), .GATE(ce & we & run_n), .GCLK(data_clk));
 
   always_ff @(posedge data_clk or negedge run_n)
     if (!run_n) begin
