@@ -40,7 +40,7 @@ export DONT_BUFFER_PORTS = 1
 
 # Clock tree
 # clk reaches its sinks from the RTL's own clkbuf_4 and phase_clk from the phase inverter,
-# so there is no tree to build. CTS is pointed at the clk port, whose one sink is that
-# buffer.
+# so there is no tree to build. CTS is pointed at the clk pin, whose one sink is that
+# buffer, and skips a net of one sink.
 export CTS_ARGS = -clk_nets clk -dont_use_dummy_load -no_insertion_delay \
   -buf_list {sky130_fd_sc_hd__clkbuf_4} -root_buf sky130_fd_sc_hd__clkbuf_4

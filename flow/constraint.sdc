@@ -53,11 +53,16 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y $inputs
 set_input_delay -max 5.0 -clock clk $inputs
 set_input_delay -min 0.5 -clock clk $inputs
 
+# The write data and column registers are clocked through the write gate, about 1 ns
+# behind the clk pin at the slow corner, so din and addr[0] must hold 1.5 ns after the
+# clk rise. A controller's own clk registers hold longer than that at that corner.
+set_input_delay -min 1.5 -clock clk [get_ports {din[*] addr[0]}]
+
 # Reset removal
 # If rst_n rises so soon after a clk rise that run_flop still sees the release there, the
 # next access is performed whole instead of dropped whole, because the request latches take
 # run_n only while clk is low. Recovery against the next rise is timed.
-set_false_path -hold -from [get_ports rst_n] -to [get_pins run_flop/RESET_B]
+set_false_path -hold -from [get_ports rst_n] -to [get_pins {run_flop/RESET_B run_flop/D}]
 
 # run_n gates the data gate, so data_clk has no edge on the clk rise that releases it, and
 # the data registers' removal check against that rise has nothing to check.
@@ -84,11 +89,11 @@ set_load 0.140 [get_ports sae]
 # from the phase_clk fall. A write's window opens later than that pulse, so the read
 # is the binding case. This clock is created once the tree is built, because only then
 # is its latency real. The write data need only be on the write drivers 0.2 ns before
-# their own enable, which the drivers take last. Each gets a data check against the
-# write window's rise at window_flop with no margin, because the two gates and the driver
-# between it and wen add more than 0.2 ns at either corner. A data
-# check is zero-cycle, so the multicycle of 1 moves its reference from the 8.75 ns fall
-# to the 1.25 ns fall that opens the write.
+# their own enable, which the drivers take last, so each gets a data check against the
+# rise of wen0 and wen1 at their drivers. A data check is zero-cycle, so the multicycle
+# of 1 moves its reference from the 8.75 ns fall to the 1.25 ns fall that opens the
+# write. The references through write_l and column_q are no edges of wen, because
+# both change only while the window is shut.
 set registered [get_ports {pre_n sel0 sel0_n sel1 sel1_n}]
 set latched [get_ports {row_en ra[*]}]
 set write_data [get_ports {wd[*] wd_n[*]}]
@@ -108,7 +113,9 @@ if { [info exists ::clock_tree_built] && $::clock_tree_built } {
   set_output_delay -max 0.2 -clock phase_clk -clock_fall [concat $registered $latched]
 }
 foreach data $write_data {
-  set_data_check -rise_from [get_pins window_flop/Q] -to $data -setup 0.0
+  foreach half {0 1} {
+    set_data_check -rise_from [get_pins wen${half}_driver/Y] -to $data -setup 0.2
+  }
 }
 set_multicycle_path -setup 1 -to $write_data
 
@@ -119,3 +126,7 @@ set_output_delay -min 0.0 -clock clk -add_delay [concat $registered $latched $wr
 # cycle, so the fall has no word-line edge to meet. The read bench measures sae falling to
 # precharge starting at the far column instead.
 set_false_path -setup -fall_to [get_ports pre_n]
+
+# In a read, sae rises while pre_n is already high from the clk rise, so its rise never
+# moves pre_n, and the word-line edge at 3.75 ns that it would be paired with is gated off.
+set_false_path -setup -rise_through [get_pins pre_driver/B1] -rise_to [get_ports pre_n]

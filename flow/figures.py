@@ -29,7 +29,7 @@ def one_value(text, name, source):
 
 
 def corner_slacks(path, corner):
-    """Setup and hold slack (ns) of one corner's timing log."""
+    """Setup and hold slack (ns), failing endpoints and total negative slack (ns) of one corner's timing log."""
     path = Path(path)
     if not path.is_file():
         raise FlowError(f"{path} is missing")
@@ -43,7 +43,8 @@ def corner_slacks(path, corner):
         found = re.findall(rf"^Found (\d+) {kind} drivers\.$", text, re.MULTILINE)
         if found != ["0"]:
             raise FlowError(f"{path}: the routed wires are not all annotated ({kind}: {found or 'no count'})")
-    return one_value(text, "setup_slack", path), one_value(text, "hold_slack", path)
+    names = ("setup_slack", "hold_slack", "setup_failing", "hold_failing", "setup_tns", "hold_tns")
+    return {name: one_value(text, name, path) for name in names}
 
 
 def route_violations(report, log):
@@ -76,12 +77,13 @@ def main(arguments=None):
         violations = route_violations(args.drc_report, args.route_log)
     except FlowError as error:
         sys.exit(f"flow: {error}")
-    print(f"setup_slack_slow_ns = {slow[0]:.4f}")
-    print(f"hold_slack_slow_ns = {slow[1]:.4f}")
-    print(f"setup_slack_fast_ns = {fast[0]:.4f}")
-    print(f"hold_slack_fast_ns = {fast[1]:.4f}")
-    print(f"setup_slack_ns = {min(slow[0], fast[0]):.4f}")
-    print(f"hold_slack_ns = {min(slow[1], fast[1]):.4f}")
+    for corner, values in (("slow", slow), ("fast", fast)):
+        for check in ("setup", "hold"):
+            print(f"{check}_slack_{corner}_ns = {values[check + '_slack']:.4f}")
+            print(f"{check}_failing_{corner} = {values[check + '_failing']:.0f}")
+            print(f"{check}_tns_{corner}_ns = {values[check + '_tns']:.4f}")
+    print(f"setup_slack_ns = {min(slow['setup_slack'], fast['setup_slack']):.4f}")
+    print(f"hold_slack_ns = {min(slow['hold_slack'], fast['hold_slack']):.4f}")
     print(f"route_violations = {violations}")
 
 

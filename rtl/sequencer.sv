@@ -31,8 +31,7 @@ module sequencer (
 );
 
   // Clocks
-  // clk is buffered once for the flip-flops and latches, with no tree. The paths that use
-  // clk as data, the precharge release and the data gate take it from the pin.
+  // clk is buffered once and reaches every clk sink from that buffer, with no tree.
   wire phase_n;
   wire clk_b;
 
@@ -42,7 +41,7 @@ module sequencer (
   // Reset, released on a clk rise
   wire run_n;
 
-  sky130_fd_sc_hd__dfrtp_1 run_flop (.CLK(clk_b), .D(1'b1), .RESET_B(rst_n), .Q(run_n));
+  sky130_fd_sc_hd__dfrtp_1 run_flop (.CLK(clk_b), .D(rst_n), .RESET_B(rst_n), .Q(run_n));
 
   // Input latches, open while clk is low
   // An access requested on the clk rise that releases reset is dropped whole, and the row
@@ -61,7 +60,8 @@ module sequencer (
   // Slot state
   // clk_seen samples clk on every phase_clk fall. first_half is high from the clk rise to
   // the clk fall, retimed by a toggle and its copy on the clk fall, so it never changes
-  // near a phase_clk fall. early samples it on every phase_clk rise and is low only from
+  // near a phase_clk fall. The toggle is cleared through its D input, because a flip-flop
+  // with a reset is too slow for the sense gate's setup. early samples it on every phase_clk rise and is low only from
   // 7.5 to 2.5 ns.
   wire clk_seen;
   wire toggle;
@@ -70,9 +70,9 @@ module sequencer (
   wire first_half = toggle ^ toggle_copy;
   wire early;
 
-  sky130_fd_sc_hd__dfxtp_1 clk_sample (.CLK(phase_n), .D(clk), .Q(clk_seen));
-  sky130_fd_sc_hd__dfrtp_1 toggle_flop (.CLK(clk_b), .D(toggle_n), .RESET_B(run_n), .Q(toggle));
-  sky130_fd_sc_hd__inv_1 toggle_inverter (.A(toggle), .Y(toggle_n));
+  sky130_fd_sc_hd__dfxtp_1 clk_sample (.CLK(phase_n), .D(clk_b), .Q(clk_seen));
+  sky130_fd_sc_hd__dfxtp_1 toggle_flop (.CLK(clk_b), .D(toggle_n), .Q(toggle));
+  sky130_fd_sc_hd__nor2_1 toggle_inverter (.A(toggle), .B(!run_n), .Y(toggle_n));
   sky130_fd_sc_hd__dfrtn_1 copy_flop (.CLK_N(clk_b), .D(toggle), .RESET_B(run_n), .Q(toggle_copy));
   sky130_fd_sc_hd__dfxtp_1 early_flop (.CLK(phase_clk), .D(first_half), .Q(early));
 
@@ -80,9 +80,20 @@ module sequencer (
   // Launched on phase_clk falls. The (clk, clk_seen) pair tells the four falls apart: a read's
   // window opens at 8.75 ns of the cycle before, one period ahead of the word gate, and a
   // write's window is the write pulse itself, from 1.25 to 3.75 ns.
+  // clk selects between the two through one NAND pair, because its edge is only 1.25 ns
+  // ahead of the fall that samples it.
   wire window;
-  wire window_next = !clk_seen & access_l & (clk ? write_l : !write_l);
+  wire window_next;
+  wire read_next = !clk_seen & access_l & !write_l;
+  wire write_next = !clk_seen & access_l & write_l;
+  wire clk_low;
+  wire read_arm_n;
+  wire write_arm_n;
 
+  sky130_fd_sc_hd__inv_1 clk_inverter (.A(clk_b), .Y(clk_low));
+  sky130_fd_sc_hd__nand2_1 read_arm (.A(clk_low), .B(read_next), .Y(read_arm_n));
+  sky130_fd_sc_hd__nand2_1 write_arm (.A(clk_b), .B(write_next), .Y(write_arm_n));
+  sky130_fd_sc_hd__nand2_1 window_join (.A(read_arm_n), .B(write_arm_n), .Y(window_next));
   sky130_fd_sc_hd__dfxtp_1 window_flop (.CLK(phase_n), .D(window_next), .Q(window));
 
   // Word line
@@ -97,19 +108,24 @@ module sequencer (
   sky130_fd_sc_hd__or2_2 word_driver (.A(word_pulse), .B(write_window), .X(wl_en));
 
   // Read requests and column selects, on the clk rise
-  // The selects stay on until the next capture, because the data lines precharge through them.
-  logic read0_q;
-  logic read1_q;
+  // The selects stay on until the next capture, because the data lines precharge through
+  // them. Each line has its own flip-flop, whose clock-to-output into the line is shorter
+  // than a flip-flop and a buffer.
+  wire read0_next = access_l & !write_l & !addr[0];
+  wire read1_next = access_l & !write_l & addr[0];
 
-  always_ff @(posedge clk_b) begin
-    read0_q <= access_l & !write_l & !addr[0];
-    read1_q <= access_l & !write_l & addr[0];
-  end
+  sky130_fd_sc_hd__dfxtp_4 sel0_flop   (.CLK(clk_b), .D(read0_next), .Q(sel0));
+  sky130_fd_sc_hd__dfxtp_4 sel0_n_flop (.CLK(clk_b), .D(!read0_next), .Q(sel0_n));
+  sky130_fd_sc_hd__dfxtp_4 sel1_flop   (.CLK(clk_b), .D(read1_next), .Q(sel1));
+  sky130_fd_sc_hd__dfxtp_4 sel1_n_flop (.CLK(clk_b), .D(!read1_next), .Q(sel1_n));
 
-  sky130_fd_sc_hd__buf_2 sel0_driver   (.A(read0_q), .X(sel0));
-  sky130_fd_sc_hd__inv_2 sel0_n_driver (.A(read0_q), .Y(sel0_n));
-  sky130_fd_sc_hd__buf_2 sel1_driver   (.A(read1_q), .X(sel1));
-  sky130_fd_sc_hd__inv_2 sel1_n_driver (.A(read1_q), .Y(sel1_n));
+  // The sense gate gets a request of its own, away from the select lines' load. It is
+  // cleared from the clk fall to the 7.5 ns phase_clk rise, so that the latches reopening
+  // at 5.0 ns cannot reach the gate and the gate sees no request from 8.75 ns on.
+  wire read_q;
+  wire read_hold_n = first_half | !early;
+
+  sky130_fd_sc_hd__dfrtp_1 read_flop (.CLK(clk_b), .D(access_l & !write_l), .RESET_B(read_hold_n), .Q(read_q));
 
   // Sense enable
   // The sense gate passes the phase_clk rise at 2.5 ns, and the a21oi loop holds sense enable
@@ -119,47 +135,41 @@ module sequencer (
   wire sae_n;
 
   sky130_fd_sc_hd__dlclkp_1 sense_gate (
-    .CLK(phase_clk), .GATE((read0_q | read1_q) & first_half & !early), .GCLK(sense_pulse));
+    .CLK(phase_clk), .GATE(read_q & !early), .GCLK(sense_pulse));
   sky130_fd_sc_hd__a21oi_2 sense_hold (.A1(sae), .A2(clk_b), .B1(sense_pulse), .Y(sae_n));
   sky130_fd_sc_hd__inv_8 sense_driver (.A(sae_n), .Y(sae));
 
   // Precharge and row enable
   // Precharge is released on the clk rise of an access and returns on the clk fall, but not
   // before sense enable has fallen, so the sense latch is never fed a rising data line.
-  sky130_fd_sc_hd__a21o_4 pre_driver (.A1(clk), .A2(access_l), .B1(sae), .X(pre_n));
+  sky130_fd_sc_hd__a21o_4 pre_driver (.A1(clk_b), .A2(access_l), .B1(sae), .X(pre_n));
   sky130_fd_sc_hd__buf_2 row_driver (.A(access_l), .X(row_en));
 
   assign ra = row_l;
 
   // Write data and column, clocked in write cycles only
-  // The data gate takes clk ahead of the buffer, so the write data's hold against din
-  // changing 0.5 ns after the clk rise does not have to cover the buffer as well.
-  wire        data_clk;
-  logic [7:0] data_q;
-  logic       column_q;
+  // The request latches are shut while clk is high, so a plain AND gates clk here. It is
+  // faster than a clock-gate cell, which the write data's hold against din changing 0.5 ns
+  // after the clk rise needs.
+  wire data_clk;
+  wire column_q;
 
-  sky130_fd_sc_hd__dlclkp_1 data_gate (.CLK(clk), .GATE(ce & we & run_n), .GCLK(data_clk));
+  sky130_fd_sc_hd__and3_2 data_gate (.A(access_l), .B(write_l), .C(clk_b), .X(data_clk));
+  sky130_fd_sc_hd__dfrtp_1 column_flop (.CLK(data_clk), .D(addr[0]), .RESET_B(run_n), .Q(column_q));
 
-  always_ff @(posedge data_clk or negedge run_n)
-    if (!run_n) begin
-      data_q   <= '0;
-      column_q <= 1'b0;
-    end else begin
-      data_q   <= din;
-      column_q <= addr[0];
-    end
-
-  assign wd   = data_q;
-  assign wd_n = ~data_q;
+  // Each data flop drives wd and wd_n from its own two outputs, so neither waits on an inverter.
+  for (genvar bit_index = 0; bit_index < 8; bit_index++) begin : data_bits
+    sky130_fd_sc_hd__dfrbp_1 data_flop (
+      .CLK(data_clk), .D(din[bit_index]), .RESET_B(run_n), .Q(wd[bit_index]), .Q_N(wd_n[bit_index]));
+  end
 
   // Write enables
-  // first_half clears them at 5.0 ns as well, though the window has closed by then.
   wire wen0_n;
   wire wen1_n;
 
-  sky130_fd_sc_hd__nand3b_1 wen0_gate (.A_N(column_q), .B(write_window), .C(first_half), .Y(wen0_n));
+  sky130_fd_sc_hd__nand2b_1 wen0_gate (.A_N(column_q), .B(write_window), .Y(wen0_n));
   sky130_fd_sc_hd__inv_4 wen0_driver (.A(wen0_n), .Y(wen0));
-  sky130_fd_sc_hd__nand3_1 wen1_gate (.A(column_q), .B(write_window), .C(first_half), .Y(wen1_n));
+  sky130_fd_sc_hd__nand2_1 wen1_gate (.A(column_q), .B(write_window), .Y(wen1_n));
   sky130_fd_sc_hd__inv_4 wen1_driver (.A(wen1_n), .Y(wen1));
 
 endmodule

@@ -33,6 +33,20 @@ def test_known_logs():
     assert values["setup_slack_slow_ns"] == pytest.approx(-0.529)
     assert values["hold_slack_fast_ns"] == pytest.approx(0.0282)
     assert values["route_violations"] == 0
+    assert values["setup_failing_slow"] == 39
+    assert values["setup_tns_slow_ns"] == pytest.approx(-3.97)
+    assert values["hold_failing_fast"] == 2
+    assert values["hold_tns_fast_ns"] == pytest.approx(-0.021)
+    assert values["setup_failing_fast"] == 0
+
+
+def test_missing_count(tmp_path):
+    # a log without its failing-endpoint count must not pass
+    slow = tmp_path / "slow.log"
+    slow.write_text((CASES / "timing_slow.log").read_text().replace("setup_failing 39\n", ""))
+    result = run(slow, CASES / "timing_fast.log", CASES / "route_drc_clean.rpt", CASES / "route.log")
+    assert result.returncode != 0
+    assert "setup_failing" in result.stderr
 
 
 def test_worst_in_either_order(tmp_path):
@@ -40,8 +54,9 @@ def test_worst_in_either_order(tmp_path):
     slow = tmp_path / "slow.log"
     fast = tmp_path / "fast.log"
     annotated = "Found 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n"
-    slow.write_text(annotated + "corner slow sky130_fd_sc_hd__ss_n40C_1v60.lib\nsetup_slack 0.3000\nhold_slack -0.0200\n")
-    fast.write_text(annotated + "corner fast sky130_fd_sc_hd__ff_n40C_1v95.lib\nsetup_slack 0.1000\nhold_slack 0.0400\n")
+    counts = "setup_failing 0\nhold_failing 0\nsetup_tns 0.0\nhold_tns 0.0\n"
+    slow.write_text(annotated + "corner slow sky130_fd_sc_hd__ss_n40C_1v60.lib\nsetup_slack 0.3000\nhold_slack -0.0200\n" + counts)
+    fast.write_text(annotated + "corner fast sky130_fd_sc_hd__ff_n40C_1v95.lib\nsetup_slack 0.1000\nhold_slack 0.0400\n" + counts)
     values = printed(run(slow, fast, CASES / "route_drc_clean.rpt", CASES / "route.log").stdout)
     assert values["setup_slack_ns"] == pytest.approx(0.1)
     assert values["hold_slack_ns"] == pytest.approx(-0.02)
