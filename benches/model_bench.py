@@ -362,6 +362,10 @@ def characterise(runner, header, netlist):
     for name in ("i_read_ua", "c_bl_ff", "c_wl_ff", "c_sae_ff"):
         if loads[name] <= 0:
             raise BenchError(f"{name} came out {loads[name]:g}, not positive")
+    try:
+        loads["i_leak_ua"] = measure.cell_leak_ua(loads["i_leak_ua"])
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
     path = runner.spice("control", control_deck(header, netlist, loads), ("t_wl_ns", "t_sae_ns"))
     write = runner.spice("write", write_deck(header, netlist, loads), ("write1_ns", "write0_ns"))
 

@@ -50,6 +50,20 @@ def split_mv(i_read_ua, c_bl_ff, window_ns, leak_ua=0.0, leak_window_ns=0.0, vdd
     return split
 
 
+LEAK_RESOLUTION_UA = 1e-5
+
+
+def cell_leak_ua(measured_ua):
+    """A cell's leak, bounded at zero where it is below what the difference of two bitline currents resolves.
+
+    The leak is the difference of two currents of about a microamp at the simulator's current tolerance,
+    so a cold corner can print it a fraction of a picoamp below zero. Anything further below is a fault.
+    """
+    if measured_ua < -LEAK_RESOLUTION_UA:
+        raise MeasureError(f"the cell leak came out {measured_ua:g} uA, below -{LEAK_RESOLUTION_UA:g} uA")
+    return max(measured_ua, 0.0)
+
+
 def decision_slope(split_high_mv, time_high_ns, split_low_mv, time_low_ns):
     """tau of t = t_ref + tau ln(split_ref / split), from decisions at two splits."""
     if not 0 < split_low_mv < split_high_mv:

@@ -170,3 +170,13 @@ def test_bench_with_missing_netlist_fails(tmp_path):
     assert run.returncode == 1
     assert "is missing" in run.stderr
     assert "access_error_pct" not in run.stdout
+
+
+def test_cell_leak_bounded_at_zero():
+    assert measure.cell_leak_ua(0.06) == pytest.approx(0.06)
+    assert measure.cell_leak_ua(-7.3e-7) == 0.0
+
+
+def test_cell_leak_far_below_zero_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.cell_leak_ua(-0.002)

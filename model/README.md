@@ -108,5 +108,8 @@ time at either split, but the model's split must not be read as a margin for a s
 `v_resolve_mv` is the extracted latch's systematic offset only. The offset from mismatch is
 judged in `signoff/sense_amp.toml`. The word line, sense enable and both reads run at the read
 bench's 100 ps step, so they carry its numerical error (`doc/access_convergence.rst`), the same in
-the model's parameters as in the transistor read. A leak of a few pA a cell or less is within the simulator's
-current tolerance and can print slightly negative. Half-selected cells are taken as undisturbed.
+the model's parameters as in the transistor read. The leak is the difference of two bitline currents of about a
+microamp, so at a cold corner, where a cell leaks a few fA, it can print a fraction of a pA below
+zero (-7.3e-7 uA at sf, -40 C, outside the model range). The bench takes such a value as zero, and
+fails on anything below -1e-5 uA (10 pA), which no off cell can give. Half-selected cells are taken
+as undisturbed.
