@@ -61,3 +61,13 @@ flow_setup_slack and flow_hold_slack stay in ``signoff/pending`` with the figure
 routed sequencer as it stands. The lever left is the one that the supply current already
 needs, a change of the access scheme that takes the full bitline swing out of the supply
 current, which gets its own design review.
+
+Resolution
+----------
+
+The second sequencer (``rtl/sequencer.sv``) takes the structure apart instead. Every gate enable
+is launched a whole phase_clk period before its gate opens, by an edge of the same polarity, a
+write's word line is one window from one flip-flop, clk has one buffer and no tree, and the
+request reaches the word line through latches that are open while clk is low. The routed netlist
+meets setup and hold at both Liberty corners (``doc/routed_sequencer.rst``), and both rows have
+left ``signoff/pending``.
