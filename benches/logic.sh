@@ -11,10 +11,10 @@ mkdir -p "$work"
 
 # The kit's functional models have no delays. The netlist run gives its flip-flops and
 # latches 50 ps, so that they settle after the clock-gate latches close, and widens
-# the edge tolerance to match.
+# the edge tolerance and the word line's close against precharge to match.
 if [ "${1:-rtl}" = gates ]; then
   design=${2:-build/sequencer.v}
-  options="-DUNIT_DELAY=#0.05 -Plogic_tb.TOLERANCE=0.2"
+  options="-DUNIT_DELAY=#0.05 -Plogic_tb.TOLERANCE=0.2 -Plogic_tb.REGISTER_DELAY=0.05"
   name=logic_gates
 else
   design=rtl/sequencer.sv

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def figures(log):
     found = dict(re.findall(r"^(\w+) = (\d+)$", log, re.MULTILINE))
-    for name in ("cycles", "checks", "reads_checked", "failures", "reset_unknown"):
+    for name in ("cycles", "checks", "reads_checked", "idle_checked", "dropped_checked", "failures", "reset_unknown"):
         assert name in found, f"the testbench printed no {name}"
     return {name: int(value) for name, value in found.items()}
 
@@ -26,6 +26,8 @@ def test_logic_bench(design, tmp_path):
     assert run.returncode == 0, run.stdout + run.stderr
     result = figures(run.stdout)
     assert result["checks"] > 100000
-    assert result["reads_checked"] == 171
+    assert result["reads_checked"] == 208
+    assert result["idle_checked"] == 105
+    assert result["dropped_checked"] == 17
     assert result["failures"] == 0, run.stdout
     assert result["reset_unknown"] == 0, run.stdout

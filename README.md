@@ -102,9 +102,11 @@ corner, so access is set by the phase-clock edge to sense enable. `make model-ra
 model bench over 1.62 to 1.98 V and -40 to 125 C at tt, ss and ff (`doc/model_range.rst`), and
 `doc/datasheet.rst` gathers every figure.
 
-The logic bench (`benches/logic.sh`, `signoff sim signoff/nunvex.toml logic --corner tt`) runs the
-128-cycle march and 440 cycles of directed and random accesses through the model around the
-sequencer RTL and checks every read, every output level and the slot order. The routed
+The logic bench (`benches/logic.sh`, `signoff sim signoff/nunvex.toml logic --corner tt`) runs 504
+cycles through the model around the sequencer RTL: the 128-cycle march, directed and random
+accesses, and reset released in each of the eight slots of a cycle. It checks every read, every
+output level, the slot order, the access dropped after reset and that an idle cycle moves no line
+but ra. The routed
 sequencer (`flow/run.sh`, the `flow` bench) routes with no violation but misses setup at the slow
 Liberty corner by 0.749 ns and hold at the fast one by 0.014 ns. Three recorded attempts
 (`doc/failures/slot_flop_setup.rst`) met both, but only with parts that took the power bench to
