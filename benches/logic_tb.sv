@@ -332,7 +332,9 @@ module logic_tb;
     live = running(n, offset);
     access = op != IDLE;
     first = offset < HALF;
-    read_here = live && op == READ && where[n][0] == index[0];
+    // The select flip-flops have no reset, so a reset asserted within a read clears them
+    // only at the next clk rise.
+    read_here = !reset_at_rise[n] && op == READ && where[n][0] == index[0];
     next = input_cycle(n, offset);
     case (index)
       0:  return access && first;

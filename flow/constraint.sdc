@@ -66,6 +66,10 @@ set_false_path -hold -from [get_ports rst_n] -to [get_pins {run_flop/RESET_B run
 
 # run_n gates the data gate, so data_clk has no edge on the clk rise that releases it, and
 # the data registers' removal check against that rise has nothing to check.
+# run_n rises after the clk rise that releases reset, while access_l is still low, so
+# window_flop samples 0 at the 1.25 ns fall whether it is still held or already released.
+set_false_path -from [get_pins run_flop/CLK] -to [get_pins window_flop/RESET_B]
+
 set data_resets {}
 foreach pin [get_pins -of_objects [get_nets data_clk]] {
   set reset [get_pins -quiet [get_full_name [get_cells -of_objects $pin]]/RESET_B]

@@ -59,9 +59,10 @@ module sequencer (
 
   // Slot state
   // clk_seen samples clk on every phase_clk fall. first_half is high from the clk rise to
-  // the clk fall, retimed by a toggle and its copy on the clk fall, so it never changes
-  // near a phase_clk fall. The toggle is cleared through its D input, because a flip-flop
-  // with a reset is too slow for the sense gate's setup. early samples it on every phase_clk rise and is low only from
+  // the clk fall, retimed by a toggle and its copy on the clk fall. It changes just after
+  // the phase_clk rises at 0 and 5.0 ns that clock early_flop and shut the sense gate, and
+  // the timer holds it there against the skew. The toggle is cleared through its D input,
+  // because a flip-flop with a reset is too slow for the sense gate's setup. early samples it on every phase_clk rise and is low only from
   // 7.5 to 2.5 ns.
   wire clk_seen;
   wire toggle;
@@ -94,18 +95,19 @@ module sequencer (
   sky130_fd_sc_hd__nand2_1 read_arm (.A(clk_low), .B(read_next), .Y(read_arm_n));
   sky130_fd_sc_hd__nand2_1 write_arm (.A(clk_b), .B(write_next), .Y(write_arm_n));
   sky130_fd_sc_hd__nand2_1 window_join (.A(read_arm_n), .B(write_arm_n), .Y(window_next));
-  sky130_fd_sc_hd__dfxtp_1 window_flop (.CLK(phase_n), .D(window_next), .Q(window));
+  sky130_fd_sc_hd__dfrtp_1 window_flop (.CLK(phase_n), .D(window_next), .RESET_B(run_n), .Q(window));
 
   // Word line
   // A read's word line is phase_n through the word gate, 1.25 to 2.5 ns. A write's is the
   // window, and the word gate stays shut in a write, so no pulse passes from one to the other.
+  // Reset shuts the word line at once. A sense enable already fired ends at the clk fall.
   wire word_pulse;
   wire write_window;
 
   sky130_fd_sc_hd__and2_1 write_gate (.A(window), .B(write_l), .X(write_window));
 
   sky130_fd_sc_hd__dlclkp_1 word_gate (.CLK(phase_n), .GATE(window & !write_l), .GCLK(word_pulse));
-  sky130_fd_sc_hd__or2_2 word_driver (.A(word_pulse), .B(write_window), .X(wl_en));
+  sky130_fd_sc_hd__o21a_2 word_driver (.A1(word_pulse), .A2(write_window), .B1(run_n), .X(wl_en));
 
   // Read requests and column selects, on the clk rise
   // The selects stay on until the next capture, because the data lines precharge through
@@ -123,7 +125,7 @@ module sequencer (
   // cleared from the clk fall to the 7.5 ns phase_clk rise, so that the latches reopening
   // at 5.0 ns cannot reach the gate and the gate sees no request from 8.75 ns on.
   wire read_q;
-  wire read_hold_n = first_half | !early;
+  wire read_hold_n = (first_half | !early) & run_n;
 
   sky130_fd_sc_hd__dfrtp_1 read_flop (.CLK(clk_b), .D(access_l & !write_l), .RESET_B(read_hold_n), .Q(read_q));
 

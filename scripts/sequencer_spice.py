@@ -21,7 +21,7 @@ PORTS = (
     + ["vdd", "vss"]
 )
 
-BENCH_CELLS = ["inv_1", "inv_2", "inv_4", "inv_8", "buf_4", "buf_8", "dfxtp_1"]
+BENCH_CELLS = ["inv_1", "inv_2", "inv_4", "inv_8", "buf_4", "buf_8", "nand2_2", "dfxtp_1"]
 
 OUTPUT_PINS = ("X", "Y", "Q", "GCLK")
 
