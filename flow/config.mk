@@ -15,9 +15,9 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 6 6 54 54
-export PLACE_DENSITY = 0.35
+export DIE_AREA = 0 0 44 44
+export CORE_AREA = 4 4 40 40
+export PLACE_DENSITY = 0.7
 
 # Repair
 # The SDC is read again after the tree is built (flow/post_cts.tcl), so that

@@ -40,10 +40,23 @@ set_multicycle_path -hold 2 -through [get_pins write_latch/Q] -to [get_pins word
 # Row address before the next write opens
 # The row latches reopen at the clk fall, so a write's window must have closed by then, or
 # the word line of the next row would flash. This is a hold of the window against the fall.
-# A data check pairs each launch with the reference edge before it, so the multicycle of 1
-# pairs the window's fall at 3.75 ns with the clk fall at 5.0 ns.
-set_data_check -fall_from [get_pins row_latch1/GATE_N] -fall_to [get_pins write_gate/A] -setup 0.05
-set_multicycle_path -setup 1 -to [get_pins write_gate/A]
+# A data check pairs each launch with the reference edge before it (the 6.25 ns fall with
+# the 5.0 ns clk fall), so its setup is one phase_clk period less 0.05 ns, which times the
+# window's close at 3.75 ns against the 5.0 ns fall with 0.05 ns to spare.
+set_data_check -fall_from [get_pins row_latch1/GATE_N] -fall_to [get_pins write_gate/A] -setup -2.45
+
+# write_l changes only while clk is low, when the window is shut (3.75 to 8.75 ns) or
+# clk_seen is low (6.25 to 11.25 ns), so it never moves the write window. Its arc through
+# write_gate is cut, so it cannot stand in as an edge of the window.
+set_disable_timing -from B -to X [get_cells write_gate]
+
+# Write column before the write window
+# column_q comes from the data clock on the clk rise, and the write window opens at the
+# 1.25 ns fall, so it must reach the enable gates first. The same pairing applies, the clk
+# rise with the 8.75 ns fall before it.
+foreach pin {wen0_gate/A_N wen1_gate/A} {
+  set_data_check -rise_from [get_pins write_gate/X] -to [get_pins $pin] -setup -2.45
+}
 
 # Inputs
 # The compensator drives ce, we, addr, din and rst_n from its own clk registers. rst_n is
@@ -106,16 +119,18 @@ if { [info exists ::clock_tree_built] && $::clock_tree_built } {
     -master_clock phase_clk [get_ports wl_en]
   set_propagated_clock [get_clocks word_pulse]
   set_output_delay -max 0.2 -clock word_pulse [concat $registered $latched]
-
-  # The row latches change only while clk is low, and the word line opens only at 1.25 ns,
-  # so their first binding word-line edge is the one a whole cycle after the clk fall.
-  set_multicycle_path -setup 3 -from [get_clocks clk] -through [get_pins {access_latch/Q row_latch*/Q}] \
-    -to [get_clocks word_pulse]
-  set_multicycle_path -hold 2 -from [get_clocks clk] -through [get_pins {access_latch/Q row_latch*/Q}] \
-    -to [get_clocks word_pulse]
+  set word_clock word_pulse
 } else {
   set_output_delay -max 0.2 -clock phase_clk -clock_fall [concat $registered $latched]
+  set word_clock phase_clk
 }
+
+# The row latches change only while clk is low, and the word line opens only at 1.25 ns,
+# so their first binding word-line edge is the one a whole cycle after the clk fall.
+set_multicycle_path -setup 3 -from [get_clocks clk] -through [get_pins {access_latch/Q row_latch*/Q}] \
+  -to [get_clocks $word_clock]
+set_multicycle_path -hold 2 -from [get_clocks clk] -through [get_pins {access_latch/Q row_latch*/Q}] \
+  -to [get_clocks $word_clock]
 foreach data $write_data {
   foreach half {0 1} {
     set_data_check -rise_from [get_pins wen${half}_driver/Y] -to $data -setup 0.2

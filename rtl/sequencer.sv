@@ -57,54 +57,27 @@ module sequencer (
   sky130_fd_sc_hd__dlxtn_1 row_latch3 (.D(addr[3] & run_n), .GATE_N(clk_b), .Q(row_l[3]));
   sky130_fd_sc_hd__dlxtn_1 row_latch4 (.D(addr[4] & run_n), .GATE_N(clk_b), .Q(row_l[4]));
 
-  // Slot state
-  // clk_seen samples clk on every phase_clk fall. first_half is high from the clk rise to
-  // the clk fall, retimed by a toggle and its copy on the clk fall. It changes just after
-  // the phase_clk rises at 0 and 5.0 ns that clock early_flop and shut the sense gate, and
-  // the timer holds it there against the skew. The toggle is cleared through its D input,
-  // because a flip-flop with a reset is too slow for the sense gate's setup. early samples it on every phase_clk rise and is low only from
-  // 7.5 to 2.5 ns.
+  // Access window
+  // Launched on phase_clk falls. clk_seen samples clk there, so it is low only at the
+  // 6.25 and 8.75 ns falls, and the window itself tells those two apart. The window opens
+  // at 8.75 ns of the cycle before every access, one period ahead of the word gate, and
+  // closes at 1.25 ns in a read and at 3.75 ns in a write.
   wire clk_seen;
-  wire toggle;
-  wire toggle_n;
-  wire toggle_copy;
-  wire first_half = toggle ^ toggle_copy;
-  wire early;
+  wire window;
+  wire window_next = !clk_seen & access_l & (!window | write_l);
 
   sky130_fd_sc_hd__dfxtp_1 clk_sample (.CLK(phase_n), .D(clk_b), .Q(clk_seen));
-  sky130_fd_sc_hd__dfxtp_1 toggle_flop (.CLK(clk_b), .D(toggle_n), .Q(toggle));
-  sky130_fd_sc_hd__nor2_1 toggle_inverter (.A(toggle), .B(!run_n), .Y(toggle_n));
-  sky130_fd_sc_hd__dfrtn_1 copy_flop (.CLK_N(clk_b), .D(toggle), .RESET_B(run_n), .Q(toggle_copy));
-  sky130_fd_sc_hd__dfxtp_1 early_flop (.CLK(phase_clk), .D(first_half), .Q(early));
-
-  // Access window
-  // Launched on phase_clk falls. The (clk, clk_seen) pair tells the four falls apart: a read's
-  // window opens at 8.75 ns of the cycle before, one period ahead of the word gate, and a
-  // write's window is the write pulse itself, from 1.25 to 3.75 ns.
-  // clk selects between the two through one NAND pair, because its edge is only 1.25 ns
-  // ahead of the fall that samples it.
-  wire window;
-  wire window_next;
-  wire read_next = !clk_seen & access_l & !write_l;
-  wire write_next = !clk_seen & access_l & write_l;
-  wire clk_low;
-  wire read_arm_n;
-  wire write_arm_n;
-
-  sky130_fd_sc_hd__inv_1 clk_inverter (.A(clk_b), .Y(clk_low));
-  sky130_fd_sc_hd__nand2_1 read_arm (.A(clk_low), .B(read_next), .Y(read_arm_n));
-  sky130_fd_sc_hd__nand2_1 write_arm (.A(clk_b), .B(write_next), .Y(write_arm_n));
-  sky130_fd_sc_hd__nand2_1 window_join (.A(read_arm_n), .B(write_arm_n), .Y(window_next));
   sky130_fd_sc_hd__dfrtp_1 window_flop (.CLK(phase_n), .D(window_next), .RESET_B(run_n), .Q(window));
 
   // Word line
   // A read's word line is phase_n through the word gate, 1.25 to 2.5 ns. A write's is the
-  // window, and the word gate stays shut in a write, so no pulse passes from one to the other.
-  // Reset shuts the word line at once. A sense enable already fired ends at the clk fall.
+  // window from the 1.25 ns fall, where clk_seen rises, to its close at 3.75 ns, and the
+  // word gate stays shut in a write, so no pulse passes from one to the other. Reset shuts
+  // the word line at once. A sense enable already fired ends at the clk fall.
   wire word_pulse;
   wire write_window;
 
-  sky130_fd_sc_hd__and2_1 write_gate (.A(window), .B(write_l), .X(write_window));
+  sky130_fd_sc_hd__and3_1 write_gate (.A(window), .B(write_l), .C(clk_seen), .X(write_window));
 
   sky130_fd_sc_hd__dlclkp_1 word_gate (.CLK(phase_n), .GATE(window & !write_l), .GCLK(word_pulse));
   sky130_fd_sc_hd__o21a_2 word_driver (.A1(word_pulse), .A2(write_window), .B1(run_n), .X(wl_en));
@@ -121,23 +94,20 @@ module sequencer (
   sky130_fd_sc_hd__dfxtp_4 sel1_flop   (.CLK(clk_b), .D(read1_next), .Q(sel1));
   sky130_fd_sc_hd__dfxtp_4 sel1_n_flop (.CLK(clk_b), .D(!read1_next), .Q(sel1_n));
 
-  // The sense gate gets a request of its own, away from the select lines' load. It is
-  // cleared from the clk fall to the 7.5 ns phase_clk rise, so that the latches reopening
-  // at 5.0 ns cannot reach the gate and the gate sees no request from 8.75 ns on.
+  // The sense gate gets a request of its own, away from the select lines' load. Sense enable
+  // clears it, so the gate passes only the 2.5 ns rise, and the latches reopening at 5.0 ns
+  // cannot reach the gate before the next clk rise.
   wire read_q;
-  wire read_hold_n = (first_half | !early) & run_n;
 
-  sky130_fd_sc_hd__dfrtp_1 read_flop (.CLK(clk_b), .D(access_l & !write_l), .RESET_B(read_hold_n), .Q(read_q));
+  sky130_fd_sc_hd__dfrtp_1 read_flop (.CLK(clk_b), .D(access_l & !write_l), .RESET_B(!sae & run_n), .Q(read_q));
 
   // Sense enable
   // The sense gate passes the phase_clk rise at 2.5 ns, and the a21oi loop holds sense enable
-  // from there until clk falls at 5.0 ns. The read request reaches the gate only through the
-  // clk-rise registers and first_half, so the latches reopening at 5.0 ns cannot fire it.
+  // from there until clk falls at 5.0 ns.
   wire sense_pulse;
   wire sae_n;
 
-  sky130_fd_sc_hd__dlclkp_1 sense_gate (
-    .CLK(phase_clk), .GATE(read_q & !early), .GCLK(sense_pulse));
+  sky130_fd_sc_hd__dlclkp_1 sense_gate (.CLK(phase_clk), .GATE(read_q), .GCLK(sense_pulse));
   sky130_fd_sc_hd__a21oi_2 sense_hold (.A1(sae), .A2(clk_b), .B1(sense_pulse), .Y(sae_n));
   sky130_fd_sc_hd__inv_8 sense_driver (.A(sae_n), .Y(sae));
 
