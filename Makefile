@@ -32,7 +32,20 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build/sequencer.spice build/kitcells.spice &: rtl/sequencer.sv scripts/synth_sequencer.sh scripts/sequencer_spice.py yieldest/kit.py
+# The routed sequencer. flow/run.sh works in build/flow, which the flow bench of signoff run empties
+# and fills again, so its routed netlist, SPEF and DEF are copied to build/routed, and every bench's
+# sequencer is written from there: the routed cells, with each routed net's wire capacitance.
+FLOW_RESULTS := build/flow/results/sky130hd/sequencer/base
+ROUTED := build/routed/sequencer.v build/routed/sequencer.spef build/routed/sequencer.def
+
+$(ROUTED) &: $(wildcard rtl/*) $(wildcard flow/*)
+	flow/run.sh
+	@mkdir -p build/routed
+	cp $(FLOW_RESULTS)/6_final.v build/routed/sequencer.v
+	cp $(FLOW_RESULTS)/6_final.spef build/routed/sequencer.spef
+	cp $(FLOW_RESULTS)/6_final.def build/routed/sequencer.def
+
+build/sequencer.spice build/kitcells.spice &: $(ROUTED) scripts/synth_sequencer.sh scripts/sequencer_spice.py yieldest/kit.py
 	scripts/synth_sequencer.sh
 
 netlists:

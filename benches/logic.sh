@@ -1,6 +1,6 @@
 #!/bin/sh
 # Runs the logic testbench in Icarus on the model with the sequencer RTL, or with "gates [NETLIST]"
-# on a gate netlist (build/sequencer.v by default).
+# on a gate netlist (the routed build/routed/sequencer.v by default).
 set -eu
 
 cd "$(dirname "$0")/.."
@@ -13,7 +13,7 @@ mkdir -p "$work"
 # latches 50 ps, so that they settle after the clock-gate latches close, and widens
 # the edge tolerance to match.
 if [ "${1:-rtl}" = gates ]; then
-  design=${2:-build/sequencer.v}
+  design=${2:-build/routed/sequencer.v}
   options="-DUNIT_DELAY=#0.05 -Plogic_tb.TOLERANCE=0.2"
   name=logic_gates
 else

@@ -1,50 +1,37 @@
 #!/bin/sh
-# Synthesises the sequencer to sky130_fd_sc_hd and writes its transistor netlist.
-# With "routed NETLIST FOLDER" it writes the transistor netlist of a routed gate netlist instead.
+# Writes the transistor netlist of the routed sequencer and its kit cells.
+#
+#   scripts/synth_sequencer.sh [ROUTED [OUT]]
+#
+# ROUTED (default build/routed) holds the routed result of flow/run.sh, copied out of
+# build/flow by the Makefile: sequencer.v (6_final.v), sequencer.spef and sequencer.def.
+# OUT (default build) gets sequencer.spice, with every routed net's SPEF capacitance to vss
+# and the placed cells without devices dropped, and kitcells.spice.
 set -eu
 
 cd "$(dirname "$0")/.."
 : "${PDK_ROOT:?PDK_ROOT must point at the PDK}"
 KIT=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
 LIB=$KIT/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-mkdir -p build
+routed=${1:-build/routed}
+out=${2:-build}
 
-# Routed netlist, read as it is
-if [ "${1:-}" = routed ]; then
-  routed=${2:?routed needs the gate netlist}
-  folder=${3:?routed needs an output folder}
-  [ -f "$routed" ] || { echo "synth_sequencer: $routed is missing" >&2; exit 1; }
-  mkdir -p "$folder"
-  TMPDIR=/tmp yosys -q -l "$folder/sequencer_routed.log" -p "
-    read_liberty -lib $LIB
-    read_verilog $routed
-    hierarchy -check -top sequencer
-    check -assert -noinit
-    write_json $folder/sequencer.json
-  "
-  python3 scripts/sequencer_spice.py --json "$folder/sequencer.json" \
-    --kit "$KIT/spice/sky130_fd_sc_hd.spice" \
-    --netlist "$folder/sequencer.spice" --cells "$folder/kitcells.spice" \
-    --source "scripts/synth_sequencer.sh routed from $routed"
-  exit 0
-fi
+for file in sequencer.v sequencer.spef sequencer.def; do
+  [ -f "$routed/$file" ] || { echo "synth_sequencer: $routed/$file is missing (make runs flow/run.sh)" >&2; exit 1; }
+done
+mkdir -p "$out"
 
-# Clock inverters and buffers are kept for the instantiated clock tree, and the
-# lpflow and zero-drive cells are left out of the random logic.
-TMPDIR=/tmp yosys -q -l build/sequencer_synth.log -p "
+# The gate netlist is read as it is, against the kit's Liberty
+TMPDIR=/tmp yosys -q -l "$routed/sequencer_read.log" -p "
   read_liberty -lib $LIB
-  read_slang rtl/sequencer.sv
+  read_verilog $routed/sequencer.v
   hierarchy -check -top sequencer
-  synth -top sequencer -flatten
-  dfflibmap -liberty $LIB
-  abc -liberty $LIB -dont_use *lpflow* -dont_use *_0 -dont_use *clkinv* -dont_use *clkbuf* -dont_use *dlygate* -dont_use *probe*
-  opt_clean -purge
   check -assert -noinit
-  stat -liberty $LIB
-  write_verilog -noattr build/sequencer.v
-  write_json build/sequencer.json
+  write_json $routed/sequencer.json
 "
 
-python3 scripts/sequencer_spice.py --json build/sequencer.json \
+python3 scripts/sequencer_spice.py --json "$routed/sequencer.json" \
+  --spef "$routed/sequencer.spef" --def "$routed/sequencer.def" \
   --kit "$KIT/spice/sky130_fd_sc_hd.spice" \
-  --netlist build/sequencer.spice --cells build/kitcells.spice
+  --netlist "$out/sequencer.spice" --cells "$out/kitcells.spice" \
+  --source "scripts/synth_sequencer.sh from the routed netlist of flow/run.sh ($routed/sequencer.v, .spef and .def)"

@@ -113,8 +113,8 @@ def test_missing_parameter_file_stops_the_model(model, tmp_path):
     assert "access_ns" not in figures
 
 
-def test_model_on_the_synthesised_sequencer(tmp_path):
-    binary = compile_model(tmp_path, ROOT / "build" / "sequencer.v")
+def test_model_on_the_routed_sequencer(tmp_path):
+    binary = compile_model(tmp_path, ROOT / "build" / "routed" / "sequencer.v")
     result, figures = run(binary, BUDGET)
     assert figures["failures"] == 0
     assert figures["access_ns"] == pytest.approx(4.10, abs=0.002)

@@ -1,4 +1,4 @@
-"""Logic testbench in Icarus, on the model with the sequencer RTL and with the synthesised netlist."""
+"""Logic testbench in Icarus, on the model with the sequencer RTL and with the routed gate netlist."""
 
 import os
 import re
@@ -19,9 +19,13 @@ def figures(log):
 
 @pytest.mark.parametrize("design", ["rtl", "gates"])
 def test_logic_bench(design, tmp_path):
+    command = ["benches/logic.sh", design]
     if design == "gates":
-        assert (ROOT / "build" / "sequencer.v").exists(), "build/sequencer.v is missing (make build/sequencer.spice)"
-    run = subprocess.run(["benches/logic.sh", design], cwd=ROOT, capture_output=True, text=True, timeout=600,
+        # the routed netlist of flow/run.sh, as make copies it out of build/flow
+        routed = ROOT / "build" / "routed" / "sequencer.v"
+        assert routed.exists(), f"{routed} is missing (make)"
+        command.append(str(routed))
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600,
                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert run.returncode == 0, run.stdout + run.stderr
     result = figures(run.stdout)

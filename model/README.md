@@ -1,7 +1,7 @@
 # Real-number model of the Nunvex read and write
 
 `nunvex_model.sv` is the macro's timing view for logic simulation. It wraps the real access
-sequencer (`rtl/sequencer.sv`, or the synthesised `build/sequencer.v`) and replaces the decoder,
+sequencer (`rtl/sequencer.sv`, or the routed `build/routed/sequencer.v`) and replaces the decoder,
 array, bitlines, sense amplifiers and output latches by a few equations whose parameters are
 characterised from transistor simulations at each corner. The model has the macro's ports and
 reads its parameters from a text file given as `+params=PATH`.
