@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout pictures netlists same-netlists macro check test signoff yield plots model-range flow clean
+.PHONY: all setup layout pictures netlists same-netlists macro check test signoff yield plots model-range power-breakdown flow clean
 
 all: setup build/sequencer.spice layout
 
@@ -75,6 +75,13 @@ yield: all
 # model bench at every point of the supply and temperature range, 27 runs of about 45 CPU s each
 model-range: all
 	python3 benches/model_range.py --workers 3
+
+# supply current of the power bench at tt by block, written to doc/power_breakdown.rst: signoff's run
+# of the deck, then two copies with an ammeter in each block's feed, with the kit's cells as signoff
+# runs them and with build/kitcells.spice, side by side (about 25 CPU minutes; not in CI)
+power-breakdown: all
+	signoff sim signoff/nunvex.toml power --corner tt --out build/power_breakdown/signoff
+	python3 scripts/power_breakdown.py build/power_breakdown/signoff/spec/power/tt
 
 # datasheet plots, each drawn from a run folder under build/plots
 PLOTS := doc/read_butterfly.png doc/read_ss.png doc/yield_convergence.png doc/read_access_range.png

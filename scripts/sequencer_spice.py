@@ -139,6 +139,9 @@ def net_names(module, ports=PORTS):
         if net.get("hide_name"):
             continue
         clean = re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_")
+        if not clean[:1].isalpha():
+            # a node named 00 is no number to ngspice's v(), and the flow names nets _00_
+            clean = f"n_{clean}"
         for position, bit in enumerate(net["bits"]):
             if isinstance(bit, int) and bit not in names:
                 suffix = f"_{position}" if len(net["bits"]) > 1 else ""
