@@ -79,8 +79,9 @@ model-range: all
 # supply current of the power bench at tt by block, written to doc/power_breakdown.rst: signoff's run
 # of the deck, then two copies with an ammeter in each block's feed, with the kit's cells as signoff
 # runs them and with build/kitcells.spice, side by side (about 25 CPU minutes; not in CI)
+# (signoff sim exits 1 when supply_current is missed; the script reads the deck and idd_ua it left)
 power-breakdown: all
-	signoff sim signoff/nunvex.toml power --corner tt --out build/power_breakdown/signoff
+	-signoff sim signoff/nunvex.toml power --corner tt --out build/power_breakdown/signoff
 	python3 scripts/power_breakdown.py build/power_breakdown/signoff/spec/power/tt
 
 # datasheet plots, each drawn from a run folder under build/plots

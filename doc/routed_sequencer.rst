@@ -4,9 +4,9 @@ Routed sequencer
 The access sequencer is taken through the kit's stock OpenROAD-flow-scripts on the
 sky130hd platform by ``flow/run.sh``, which works in ``build/flow`` and then times
 the routed design at the slow and the fast Liberty corner, each alone, with a 5%
-derate. The benches simulate the synthesised netlist of ``scripts/synth_sequencer.sh``
-(62 cells), so the routed one, with its clock tree, hold buffers and repaired drivers
-(91 cells), was also simulated once at transistor level in place of it.
+derate. Every transistor bench simulates the routed netlist with the router's wire
+capacitance (below, Netlist of the benches); the synthesised netlist (62 cells) is no
+longer simulated.
 
 Flow
 ----
@@ -70,9 +70,9 @@ which the RTL gives one inverter delay of overlap, miss the 0.05 ns margin by 0.
 bench at tt over its 260 uA row, so the RTL is unchanged and both rows stand in
 ``signoff/pending`` (``doc/failures/slot_flop_setup.rst``).
 
-The routed netlist (``build/flow/results/sky130hd/sequencer/base/6_final.v``) passes the
+The routed netlist (``6_final.v``, copied to ``build/routed/sequencer.v``) passes the
 logic testbench at gate level with no failure and no unknown output after reset
-(``benches/logic.sh gates build/flow/results/sky130hd/sequencer/base/6_final.v``).
+(``benches/logic.sh gates build/routed/sequencer.v``).
 
 Against the synthesised netlist (62 cells) it has 91 cells:
 
@@ -95,44 +95,83 @@ Against the synthesised netlist (62 cells) it has 91 cells:
      - 14
      - setup repair, in place of smaller cells or added
 
+Netlist of the benches
+----------------------
+
+``make`` (its default target, on which ``make check`` and ``make macro`` depend) runs
+``flow/run.sh`` whenever the RTL or ``flow/`` changes and copies the routed netlist, SPEF and
+DEF (``6_final.v``, ``6_final.spef``, ``6_final.def``) to ``build/routed/sequencer.{v,spef,def}``.
+The flow bench of ``signoff run`` empties ``build/flow`` and runs the flow again, so nothing
+that a bench reads lives there. ``scripts/synth_sequencer.sh`` reads the copied netlist with
+Yosys and ``scripts/sequencer_spice.py`` writes ``build/sequencer.spice`` (and
+``build/kitcells.spice``) from it:
+
+- the 91 cells of the routed netlist, each a kit subcircuit;
+- the placed cells that the gate netlist leaves out, read from the DEF: the 233 without devices
+  (27 tapvpwrvgnd_1 and 206 fill_1 to fill_8) are dropped and counted in the file's header, and
+  decap cells, which have devices, would be kept on the supplies (this flow places none);
+- a capacitor to vss on each of the 109 routed nets, port nets included on the sequencer's side,
+  of the net's total capacitance in the SPEF (its unit from ``*C_UNIT``, names through
+  ``*NAME_MAP``): 187.3 fF in all, 132.9 fF of it to ground and the rest coupling between nets,
+  each side grounded.
+
+The writer stops on a missing or garbled SPEF, a SPEF net that the netlist lacks, a pin that the
+SPEF puts on another net than the netlist, and a routed net (two or more pins and ports) without
+capacitance (``tests/test_routed_netlist.py``). The gate-level logic test runs the same copied
+netlist (``benches/logic.sh gates build/routed/sequencer.v`` in ``tests/test_sequencer.py``), and
+passes with no failure and no unknown output after reset.
+
 Transistor runs
 ---------------
 
-``scripts/synth_sequencer.sh routed
-build/flow/results/sky130hd/sequencer/base/6_final.v build/routed`` wrote the routed
-netlist's transistor netlist as the synthesis does for its own. In a copy of the
-project the files ``build/routed/sequencer.spice`` and ``build/routed/kitcells.spice``
-were copied over ``build/sequencer.spice`` and ``build/kitcells.spice``, and the two
-benches were run there. As in CI, the column and the sense amplifier are their Magic
-extractions and the decoder and output latches are schematics. The sequencer's cells are
-the kit's transistor netlists, which signoff runs without junction areas
-(``doc/failures/kit_cell_junctions_dropped.rst``), and the routed wires' own capacitance is
-not included.
+With ``build/sequencer.spice`` the routed one, the benches were run through signoff as CI runs
+them (column and sense amplifier extracted, decoder and output latches schematic, the kit cells
+from the kit's own netlists without junction areas):
 
 .. list-table::
    :header-rows: 1
 
    * - row
-     - command, in the copy
+     - command
      - CI, synthesised sequencer
-     - routed sequencer
+     - routed sequencer with its wires
      - limit
-   * - read_access at ss (ns)
-     - ``signoff sim signoff/nunvex.toml read --corner ss --out build/routed_read``
-     - 3.68
-     - 3.64 to 3.72 (3.718)
+   * - read_access, worst of three reads (ns)
+     - ``signoff sim signoff/nunvex.toml read write --corner tt,ss,ff,fs,sf -j 5 --out build/runs/readwrite``
+     - 3.24, 3.68, 3.07, 3.43, 3.38 (tt, ss, ff, fs, sf)
+     - 3.28, 3.72, 3.13, 3.43, 3.42
      - at most 4.5
+   * - write_time (ns)
+     - the same
+     - 0.127, 0.199, 0.108, 0.178, 0.135
+     - 0.130, 0.205, 0.108, 0.183, 0.139
+     - at most 1.2
    * - supply_current at tt (uA)
-     - ``signoff sim signoff/nunvex.toml power --corner tt --out build/routed_power``
+     - ``make power-breakdown`` (its signoff run)
      - 256.3
-     - 279.4
+     - 293.8
      - at most 260
+   * - model at ss: t_wl, t_sae, t_sense, t_out, t_write (ns)
+     - ``signoff sim signoff/nunvex.toml model --corner ss``
+     - 2.046, 3.063, 0.344, 0.298, 0.277
+     - 2.184, 3.125, 0.344, 0.298, 0.277
+     - 2.45, 3.3, 0.35, 0.45, 0.9
+   * - model_agreement (%), tt and ss
+     - ``signoff sim signoff/nunvex.toml model --corner tt`` and ``--corner ss``
+     - 0.47, 0.15
+     - 1.20, 0.11
+     - at most 10
 
-Read access still meets its row, 41 ps slower than in CI. The supply current misses the
-260 uA limit with the routed sequencer, which is finding P6 of the design review come true,
-and ``signoff/pending`` lists it as routed_sequencer_supply. Most of the added current comes
-from the cells that the flow adds on lines that switch every cycle: 16 input buffers, the
-clk tree and the hold buffers. The run does not split it among them.
+The model bench characterises t_wl and t_sae from ``build/sequencer.spice``, so from the routed
+sequencer: the word line comes 138 ps later at ss and sense enable 62 ps later, both inside their
+budget. Read access meets its row at every corner, 40 ps slower at ss than in CI. The supply
+current misses the 260 uA row by 33.8 uA, and by 58.0 uA the 250 uA budget of the new design with
+the kit cells' junctions (308.0 uA). ``doc/power_breakdown.rst`` (``make power-breakdown``) splits
+it among the blocks with a 0 V source in each feed: the sequencer draws 171.5 uA of 293.2 uA
+(185.1 of 308.0 uA with junctions), 73.6 uA of it in the line drivers that drive its output ports.
+
+An earlier run outside CI, with the routed cells but without their wires, gave 3.64 to 3.72 ns
+at ss and 279.4 uA, so the wires add about 14 uA.
 
 Earlier routed netlists fared worse and show where the current and the delay come from. With
 the stock tree on both clocks (160 cells, ten clkbuf_8 on phase_clk) the power run gave

@@ -426,13 +426,14 @@ def write_doc(path, commands, results, signoff_ua, info, groups, words_ok):
         if f"{group}_ua" not in junctions:
             continue
         lines += [f"   * - {label}", f"     - {plain[f'{group}_ua']:.1f}", f"     - {junctions[f'{group}_ua']:.1f}"]
-    lines += ["   * - sum of the sources", f"     - {plain['ammeters_ua']:.1f}", f"     - {junctions['ammeters_ua']:.1f}",
-              "   * - supply current i(Vdd) of the same run", f"     - {plain['idd_ua']:.1f}",
-              f"     - {junctions['idd_ua']:.1f}",
+    lines += ["   * - sum of the sources", f"     - {plain['ammeters_ua']:.2f}", f"     - {junctions['ammeters_ua']:.2f}",
+              "   * - supply current i(Vdd) of the same run", f"     - {plain['idd_ua']:.2f}",
+              f"     - {junctions['idd_ua']:.2f}",
               "   * - words read correctly (of 10)", f"     - {words_ok['plain']:g}", f"     - {words_ok['junctions']:g}",
               ""]
     lines += [
-        f"signoff's own run of the deck without the sources gave {signoff_ua:.1f} uA. The budget of the",
+        f"signoff's own run of the deck without the sources gave {signoff_ua:.1f} uA, so the sources moved the",
+        f"total by {plain['idd_ua'] - signoff_ua:+.1f} uA. The budget of the",
         f"new design is at most 250 uA at tt with the routed sequencer and the junctions: "
         f"{junctions['idd_ua']:.1f} uA {'meets' if junctions['idd_ua'] <= 250 else 'misses'} it"
         f" by {abs(250 - junctions['idd_ua']):.1f} uA.",
@@ -460,6 +461,7 @@ def main():
     parser.add_argument("--kitcells", type=Path, default=ROOT / "build" / "kitcells.spice")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "power_breakdown")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "power_breakdown.rst")
+    parser.add_argument("--no-run", action="store_true", help="write the record from the runs already in --out")
     parser.add_argument("--signoff-command", default="signoff sim signoff/nunvex.toml power --corner tt"
                                                       " --out build/power_breakdown/signoff")
     arguments = parser.parse_args()
@@ -475,13 +477,21 @@ def main():
             text, cells, ammeters, info = breakdown_deck(deck, library, kitcells)
             groups = info["groups"]
             folder = arguments.out / variant
+            if arguments.no_run:
+                if (folder / "run.sp").read_text() != text or (folder / "cells.spice").read_text() != cells:
+                    raise BreakdownError(f"{folder} holds the run of another deck")
+                folders[variant] = folder
+                continue
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "run.sp").write_text(text)
             (folder / "cells.spice").write_text(cells)
             (folder / ".spiceinit").write_text("\n".join(bitline_share.SPICEINIT) + "\n")
             folders[variant] = folder
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            results = dict(zip(folders, pool.map(run, folders.values())))
+        if arguments.no_run:
+            results = {variant: figures((folder / "run.log").read_text()) for variant, folder in folders.items()}
+        else:
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                results = dict(zip(folders, pool.map(run, folders.values())))
         words_ok = {}
         for variant, folder in folders.items():
             words = re.search(r"(?m)^words_ok = (\S+)", (folder / "run.log").read_text())

@@ -37,7 +37,9 @@ thresholds, not by extrapolation.
 
 Every transistor figure below comes from the `signoff run` of each configuration inside `make
 check`, in the CI run of commit 33a0457 on a clean clone (the same figures as that of a38fd44).
-The sequencer, cells and decks that they simulate are unchanged since. The model, logic and flow
+The cells and decks are unchanged since, but every transistor bench now simulates the routed
+sequencer with its wire capacitance in place of the synthesised one, and its runs so far are in
+`doc/routed_sequencer.rst`, not yet in this table. The model, logic and flow
 rows come from the runs named in the text after the table, which CI repeats. The column and the sense amplifier are drawn
 (`doc/layout.rst`) and every bench simulates them as Magic extracts them (capacitance only),
 with the decoder, word-line drivers, output latches and sequencer as transistor schematics. The
@@ -109,8 +111,9 @@ sequencer (`flow/run.sh`, the `flow` bench) routes with no violation but misses 
 Liberty corner by 0.749 ns and hold at the fast one by 0.014 ns. Three recorded attempts
 (`doc/failures/slot_flop_setup.rst`) met both, but only with parts that took the power bench to
 261.9 uA and more, over the 260 uA row, so the RTL is unchanged and both rows stay in
-`signoff/pending`. The routed netlist in place of the synthesised one, run once outside CI, reads
-in time but draws more supply current (`doc/routed_sequencer.rst`).
+`signoff/pending`. With the routed netlist and its wires, which every bench now simulates, the
+macro reads in time but the power bench draws 293.8 uA at tt, over its 260 uA row
+(`doc/routed_sequencer.rst`), and `doc/power_breakdown.rst` splits that current among the blocks.
 
 The macro-level decks name the column's inner nets as signoff names them in the extraction
 (`xr0_q` for `xr0.q`), so `signoff sim ... --schematic` no longer runs them.
@@ -142,8 +145,9 @@ than the CPU total. `doc/cpu_ledger.rst` keeps the ledger. The pytest run took 5
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice,
 Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`. `make` puts numpy, scipy, pytest and matplotlib into a virtual environment under
-`build/`, synthesises the sequencer, writes its transistor netlist there and draws the column
-and the sense amplifier into `build/gds/`.
+`build/`, takes the sequencer through the OpenROAD flow (`flow/run.sh`, when the RTL or `flow/`
+has changed), writes the transistor netlist of the routed result with its wire capacitance there
+(`build/sequencer.spice`) and draws the column and the sense amplifier into `build/gds/`.
 
 | command | what it does |
 |---|---|
@@ -151,6 +155,7 @@ and the sense amplifier into `build/gds/`.
 | `make check` | set-up, the tests (pytest), `signoff run` on every configuration in `signoff/`, then the open items |
 | `make model-range` | the model bench at 27 points of process, supply and temperature, written to `doc/model_range.rst` and `doc/model_range.csv` (about 22 CPU minutes) |
 | `make flow` | the sequencer through OpenROAD-flow-scripts in `build/flow`, with its slack and violations |
+| `make power-breakdown` | the power bench at tt with a 0 V source in each block's supply feed, as signoff runs it and with the kit cells' junctions, written to `doc/power_breakdown.rst` (about 35 CPU minutes; not in CI) |
 | `make plots` | the datasheet's plots in `doc/`, from a snm run at five corners, one read at ss and the yield run's sample files |
 | `make yield` | the long estimator run, 3,000 samples a region at ss (write) and ff (read SNM), with a 3,000-point sphere check a region and 2,000 plain Monte Carlo cells at ff, written to `doc/yield_results.rst` (80.5 minutes on 2 workers) |
 
@@ -172,6 +177,6 @@ specification that is not built yet.
 | `benches/` | ngspice decks, the macro-level ones typed by `benches/gen_benches.py`, the model bench and the logic testbench |
 | `yieldest/` | the importance-sampling estimator and the butterfly measurement |
 | `signoff/` | the sign-off configurations (the macro, and the drawn column and sense amplifier), the locked limits and the pending list |
-| `scripts/` | synthesis, netlist writers, the layout pictures and the bitline share of the power bench |
+| `scripts/` | the routed sequencer's netlist writer, the other netlist writers, the layout pictures, the bitline share and the block breakdown of the power bench |
 | `tests/` | pytest tests, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plots, the drawn core, the routed sequencer, the design review table, the CPU ledger, the numerical error of read access, the crossings, the yield record and the notes on design failures |
