@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout pictures netlists same-netlists macro check test signoff yield plots model-range flow clean
+.PHONY: all setup layout pictures netlists same-netlists macro check test signoff yield plots model-range power-breakdown flow clean
 
 all: setup build/sequencer.spice layout
 
@@ -32,7 +32,20 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build/sequencer.spice build/kitcells.spice &: rtl/sequencer.sv scripts/synth_sequencer.sh scripts/sequencer_spice.py yieldest/kit.py
+# The routed sequencer. flow/run.sh works in build/flow, which the flow bench of signoff run empties
+# and fills again, so its routed netlist, SPEF and DEF are copied to build/routed, and every bench's
+# sequencer is written from there: the routed cells, with each routed net's wire capacitance.
+FLOW_RESULTS := build/flow/results/sky130hd/sequencer/base
+ROUTED := build/routed/sequencer.v build/routed/sequencer.spef build/routed/sequencer.def
+
+$(ROUTED) &: $(wildcard rtl/*) $(wildcard flow/*)
+	flow/run.sh
+	@mkdir -p build/routed
+	cp $(FLOW_RESULTS)/6_final.v build/routed/sequencer.v
+	cp $(FLOW_RESULTS)/6_final.spef build/routed/sequencer.spef
+	cp $(FLOW_RESULTS)/6_final.def build/routed/sequencer.def
+
+build/sequencer.spice build/kitcells.spice &: $(ROUTED) scripts/synth_sequencer.sh scripts/sequencer_spice.py yieldest/kit.py
 	scripts/synth_sequencer.sh
 
 netlists:
@@ -62,6 +75,14 @@ yield: all
 # model bench at every point of the supply and temperature range, 27 runs of about 45 CPU s each
 model-range: all
 	python3 benches/model_range.py --workers 3
+
+# supply current of the power bench at tt by block, written to doc/power_breakdown.rst: signoff's run
+# of the deck, then two copies with an ammeter in each block's feed, with the kit's cells as signoff
+# runs them and with build/kitcells.spice, side by side (about 25 CPU minutes; not in CI)
+# (signoff sim exits 1 when supply_current is missed; the script reads the deck and idd_ua it left)
+power-breakdown: all
+	-signoff sim signoff/nunvex.toml power --corner tt --out build/power_breakdown/signoff
+	python3 scripts/power_breakdown.py build/power_breakdown/signoff/spec/power/tt
 
 # datasheet plots, each drawn from a run folder under build/plots
 PLOTS := doc/read_butterfly.png doc/read_ss.png doc/yield_convergence.png doc/read_access_range.png
