@@ -422,3 +422,198 @@ could show, and what became of each, are below.
        lever is the access-scheme change that the supply current already needs
        (``doc/failures/slot_flop_setup.rst``).
      - flow bench; power bench at tt
+
+Review of the first sequencer and of the plan for the second
+------------------------------------------------------------
+
+With the specification built but for the sequencer's slack, the flow of the first sequencer was
+rerun and read (H1 to H6), the supply current was split block by block, and the plan for a
+second sequencer was read by one more reader who saw only the specification and the plan (Q1 to
+Q4). Q2 and Q3 belong to the replica-timed mode, which is not built yet. The second sequencer
+(``rtl/sequencer.sv``, ``flow/constraint.sdc``) answers the rest as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - Slot enables launched on the phase_clk fall and used at the next rise, half a period
+       later. clk_sample_late (dfstp_1, 1.40 ns clock to Q at ss_n40C_1v60) missed clear_gate
+       by 0.749 ns, and 39 endpoints failed at the slow corner, among them sel0, sel1, row_en,
+       pre_n and wd_n behind a 0.49 ns clock tree on clk.
+     - blocked flow_setup_slack
+     - Each gate is a kit clock gate (dlclkp) whose enable is launched a whole phase_clk period
+       before it opens, by an edge of the same polarity: the word gate on phase_n by
+       window_flop at 8.75 ns, the sense gate on phase_clk by read_flop on the clk rise. clk
+       has one clkbuf_4 and no tree. The row address and the access request come from latches
+       open while clk is low, each select line from its own dfxtp_4.
+     - flow bench, setup slack and failing endpoints at both Liberty corners
+   * - H2
+     - Pulse hand-overs. slot_s1 fell after 5.0 ns at ss and reopened word_second_gate, and at
+       ff the hand-overs overlapped by one inverter.
+     - blocked flow_hold_slack, word-line glitch in a write
+     - No pulse passes between gates. A read's word line is one pulse of the word gate, a
+       write's is the write window from one flip-flop (clk_seen opens it, window_flop closes
+       it), and sense enable is set by the sense gate and held by the sense_hold loop until
+       clk falls.
+     - macro march at every corner on the routed sequencer; flow_hold_slack
+   * - H3
+     - rst_n released after the 8.75 ns fall left the slot state in S3, so the first read got
+       sense enable with no word line.
+     - wrong first access after reset
+     - rst_n sets run_flop, released on the clk rise. The request latches take ce only with
+       run_n high, so an access on the releasing rise is dropped whole and the next one is
+       performed, wherever rst_n rises. rst_n's recovery against clk is timed.
+     - logic bench: release in each of the eight slots, the dropped and the first access
+       checked (17 dropped accesses)
+   * - H4
+     - Back-to-back writes at ss. The write data reached the drivers 0.18 ns after wen.
+     - slows or risks the write
+     - The data registers are clocked in writes only, and each wd and wd_n port has a data
+       check of 0.2 ns against the rise of wen0 and wen1.
+     - flow bench; write bench, a write right after a write of opposite data
+   * - H5
+     - An idle cycle still pulsed wl_en, about 6 uA.
+     - wasted current
+     - The window opens only for an access, so an idle cycle moves no line. ra still follows
+       addr[4:1] while clk is low (N4).
+     - logic bench: no line but ra moves in an idle cycle (105 idle cycles)
+   * - H6
+     - No skew between clk and phase_clk, a false path that hid the order of sense enable and
+       precharge, and a false path on rst_n.
+     - timing met on paper only
+     - 0.1 ns of skew each way as inter-clock uncertainty. pre_n's gate takes sae, so
+       precharge cannot start before sense enable falls, and the read bench measures it.
+       rst_n is timed as an input, and every exception says which case makes it safe.
+     - flow bench; read bench, sense_before_precharge at every corner
+   * - Q1
+     - The budget of the second sequencer's 400 MHz part was 20 uA where the kit's Liberty
+       gives 43 to 48 uA, and the table left out 7.4 uA that the ammeters had measured.
+     - the 10% margin fails
+     - The part is budgeted at 45 uA and the total at 238 uA, at most 250 uA. The measured
+       split is in ``doc/power_breakdown.rst`` (N3).
+     - ``make power-breakdown``; power bench at tt
+   * - Q4
+     - A write then a read at ff with the input latches open while clk is low. The next read's
+       request reached the sense gate at 5.13 to 5.18 ns, before sense enable fell.
+     - dout changes during a write
+     - The sense gate takes only read_q, registered on the clk rise and cleared by sense
+       enable itself, so the reopened latches cannot reach it before the next clk rise. The
+       dlclkp's own hold check holds read_q at the 5.0 ns edge.
+     - macro march at ff (dout held through writes); logic bench; flow_hold_slack
+
+Review of the second sequencer
+------------------------------
+
+Before its netlist went into the benches, the second sequencer was read by a reader who saw only
+the specification, the plan, the RTL and the constraints, simulated it in Icarus with the kit's
+functional models (zero delay, and 0.1 ns on the flip-flops with 0.05 ns of clk skew), and timed a
+synthesis of it in OpenSTA at both Liberty corners. N1 to N7 are its findings. N8 to N12 were found
+while the logic bench was extended for the hazards above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - A read at ss. The read's window was closed at the 1.25 ns fall only by clk itself,
+       through clk_buffer and a NAND pair into window_flop, a 1.25 ns path with 0.14 ns of
+       slack unwired and -0.04 ns with 10 fF on clk_b. Missing it keeps the window open to
+       3.75 ns and opens the row again from 3.75 to 5.0 ns.
+     - row opened twice at ss
+     - The window closes itself. It opens at 8.75 ns for every access and a read's closes at
+       the 1.25 ns fall because the window is already open, so no clk path reaches the phase
+       flip-flops but clk_sample's own. A write's word line is the window while clk_seen is
+       high.
+     - flow bench; logic bench
+   * - N2
+     - Back-to-back writes at ss with din changing 0.5 ns after the clk rise. The data clock
+       reaches the data flip-flops 0.88 ns after the pin, so hold failed by 0.39 ns and the
+       first write stored the second word. The constraints assumed 1.5 ns of hold on din and
+       addr[0], which neither the specification nor the plan gives.
+     - wrong data at ss if the controller holds din for less
+     - Kept as a stated port requirement: din and addr[0] hold 1.5 ns after the clk rise,
+       every other input 0.5 ns (``doc/datasheet.rst``). Latching din while clk is low would
+       cost about 10 uA (``doc/failures/write_data_hold.rst``).
+     - flow bench (hold at both corners against those input delays); the benches change every
+       input 3 ns before the clk rise
+   * - N3
+     - Supply of the 400 MHz part from the tt Liberty: 45.9 uA in clock pins alone, about 60 uA
+       with the cells' own switching, against 45 uA.
+     - uses up the margin under 250 uA
+     - The half-cycle flag (a toggle, its copy, an XOR) and early_flop were removed. Sense
+       enable clears the read request instead, which leaves two phase_n flip-flops and two
+       clock gates on the phase clock.
+     - ``make power-breakdown`` (``doc/power_breakdown.rst``)
+   * - N4
+     - An idle cycle after a read. The selects return at the idle cycle's clk rise, and ra
+       follows addr while clk is low.
+     - power only
+     - None. The selects ending is the end of the read, and holding ra would need a clock gate
+       on the row latches timed against ce at the clk fall. The datasheet says to hold addr in
+       idle cycles.
+     - logic bench, idle cycles with addr held and moving
+   * - N5
+     - The check of the write window against the row latches reopening checked nothing:
+       OpenSTA rejected its multicycle and paired the 6.25 ns launch with the 15.0 ns fall. The
+       write column's order against the window (0.23 ns at ss) was not timed.
+     - thin orders unchecked
+     - Both are data checks with a setup of one phase_clk period less 0.05 ns, which pairs the
+       window's close at 3.75 ns with the 5.0 ns fall and column_q with the window's rise.
+       write_l's arc through the write gate is cut, because it only changes while the window
+       is shut.
+     - flow bench (0.55 ns and 0.49 ns at ss on the synthesised netlist)
+   * - N6
+     - read_flop's reset removal failed on a path from early_flop.
+     - flow row could not pass
+     - Gone with N3. Sense enable and run_n now clear read_flop.
+     - flow bench
+   * - N7
+     - Without a built tree the constraints had none of the latch multicycles, so pre-CTS
+       reports failed paths that cannot move.
+     - pre-CTS reports wrong
+     - The multicycles apply in both branches.
+     - flow bench, floorplan and placement repair logs
+   * - N8
+     - ce or we settling after 8.75 ns. The read window is taken at the 8.75 ns fall, so a late
+       read turned into a write, or fired sense enable with no word line.
+     - wrong access if the inputs are late
+     - The inputs are timed with 5.0 ns of input delay, and the datasheet states the setup.
+     - flow bench
+   * - N9
+     - rst_n falling while clk is high. window_flop and the word gate had no reset, so the word
+       line still pulsed, with no write drivers.
+     - a row opened under reset
+     - window_flop is reset by run_n and wl_en is gated by it. A sense enable already fired
+       ends at the clk fall, and pre_n, row_en and ra follow at the clk fall.
+     - logic bench, reset asserted within accesses
+   * - N10
+     - rst_n rising within run_flop's recovery window before a clk rise leaves the release to
+       that rise or the next.
+     - first access one cycle later
+     - One synchroniser stage, because the request latches take run_n only while clk is low,
+       five ns after the rise. The datasheet states rst_n's setup against clk.
+     - flow bench (recovery at both corners)
+   * - N11
+     - first_half changed just after the phase_clk rises at 0 and 5.0 ns that clocked
+       early_flop and shut the sense gate.
+     - race against the skew
+     - Gone with N3.
+     - flow bench
+   * - N12
+     - In the model at the ss budget the far write word line closes at 4.95 ns, 50 ps before
+       precharge returns.
+     - thin order
+     - The write window's close is timed against the clk fall (N5), and precharge returns only
+       after the clk fall, through pre_driver.
+     - flow bench; write bench at every corner
