@@ -7,7 +7,7 @@ set_dont_touch [get_cells {
   access_latch write_latch row_latch1 row_latch2 row_latch3 row_latch4
   clk_sample window_flop
   word_gate write_gate word_driver sense_gate sense_hold sense_driver
-  pre_driver row_driver sel0_flop sel0_n_flop sel1_flop sel1_n_flop read_flop
+  pre_driver row_driver read0_flop read1_flop sel0_driver sel0_n_driver sel1_driver sel1_n_driver read_flop
   data_gate column_flop wen0_gate wen0_driver wen1_gate wen1_driver
 }]
 

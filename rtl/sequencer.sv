@@ -83,16 +83,16 @@ module sequencer (
   sky130_fd_sc_hd__o21a_2 word_driver (.A1(word_pulse), .A2(write_window), .B1(run_n), .X(wl_en));
 
   // Read requests and column selects, on the clk rise
-  // The selects stay on until the next capture, because the data lines precharge through
-  // them. Each line has its own flip-flop, whose clock-to-output into the line is shorter
-  // than a flip-flop and a buffer.
-  wire read0_next = access_l & !write_l & !addr[0];
-  wire read1_next = access_l & !write_l & addr[0];
+  // The selects stay on until the next capture, because the data lines precharge through them.
+  wire read0_q;
+  wire read1_q;
 
-  sky130_fd_sc_hd__dfxtp_4 sel0_flop   (.CLK(clk_b), .D(read0_next), .Q(sel0));
-  sky130_fd_sc_hd__dfxtp_4 sel0_n_flop (.CLK(clk_b), .D(!read0_next), .Q(sel0_n));
-  sky130_fd_sc_hd__dfxtp_4 sel1_flop   (.CLK(clk_b), .D(read1_next), .Q(sel1));
-  sky130_fd_sc_hd__dfxtp_4 sel1_n_flop (.CLK(clk_b), .D(!read1_next), .Q(sel1_n));
+  sky130_fd_sc_hd__dfxtp_1 read0_flop (.CLK(clk_b), .D(access_l & !write_l & !addr[0]), .Q(read0_q));
+  sky130_fd_sc_hd__dfxtp_1 read1_flop (.CLK(clk_b), .D(access_l & !write_l & addr[0]), .Q(read1_q));
+  sky130_fd_sc_hd__buf_2 sel0_driver   (.A(read0_q), .X(sel0));
+  sky130_fd_sc_hd__inv_2 sel0_n_driver (.A(read0_q), .Y(sel0_n));
+  sky130_fd_sc_hd__buf_2 sel1_driver   (.A(read1_q), .X(sel1));
+  sky130_fd_sc_hd__inv_2 sel1_n_driver (.A(read1_q), .Y(sel1_n));
 
   // The sense gate gets a request of its own, away from the select lines' load. Sense enable
   // clears it, so the gate passes only the 2.5 ns rise, and the latches reopening at 5.0 ns
