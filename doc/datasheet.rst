@@ -41,7 +41,7 @@ Ports
      - 400 MHz phase clock with a rising edge on every clk rising edge
    * - rst_n
      - input
-     - asynchronous reset of the sequencer, active low
+     - reset of the sequencer, active low, asserted asynchronously and released on a clk rise
    * - ce
      - input
      - an access takes place in this cycle
@@ -60,6 +60,39 @@ Ports
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V, -40 to 125 C
+
+Input timing
+------------
+
+Every input is taken against the clk rising edge at the macro's pins. The sequencer is timed for
+up to 0.1 ns of skew between clk and phase_clk at the pins, either way, on top of 0.05 ns of
+jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - valid from (ns after a clk rise)
+     - held until (ns after the next clk rise)
+   * - ce, we, addr[4:1], rst_n
+     - 5.0
+     - 0.5
+   * - din[7:0], addr[0]
+     - 5.0
+     - 1.5
+
+The inputs are sampled half a cycle early. ce, we and addr[4:1] pass latches that are open while
+clk is low, and the access window is opened at the phase_clk fall 1.25 ns before the clk rise, so
+an input must be settled 5.0 ns before the clk rise that takes it, not only at that edge. din and
+addr[0] go to registers clocked through the write gate about 1 ns behind clk at the slow corner,
+which is why they must be held longer. In an idle cycle ra follows addr[4:1] while clk is low, so
+an address held still keeps every line of the macro still.
+
+rst_n low resets the sequencer at once: no word line opens and no write driver turns on, a sense
+enable already fired ends at the clk fall, and precharge returns at the clk fall. The release is
+taken on the first clk rise after rst_n rises. An access requested on that rise is dropped whole
+(no line moves for it and dout holds), and the first access is the one requested on the next rise.
+rst_n must rise 5.0 ns before a clk rise for that rise to count, like the other inputs.
 
 Runs behind the figures
 -----------------------

@@ -25,7 +25,8 @@ power run that ``signoff sim signoff/nunvex.toml power --corner tt`` left gives 
 256.3 uA in signoff, so the macro misses the 260 uA row by 6.7 uA once the kit cells carry their
 junctions (``doc/failures/supply_current_extracted.rst``).
 
-With the routed sequencer and its wires, the power deck that signoff wrote, copied with a 0 V source in
-each block's feed (``doc/power_breakdown.rst``), gives 308.0 uA with ``build/kitcells.spice`` against
-293.2 uA with the kit's own cells (293.8 uA in signoff, without the sources): the junctions add 14.8 uA,
-13.6 uA of it in the sequencer.
+With the first sequencer routed with its wires, the power deck that signoff wrote, copied with a
+0 V source in each block's feed, gave 308.0 uA with ``build/kitcells.spice`` against 293.2 uA with
+the kit's own cells (293.8 uA in signoff, without the sources). With the second sequencer the same
+run (``make power-breakdown``, ``doc/power_breakdown.rst``) gives 259.7 uA against 250.4 uA
+(249.9 uA in signoff): the junctions add 9.3 uA in all, 10.2 uA in the sequencer's cells.
