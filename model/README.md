@@ -85,18 +85,18 @@ write data) carry the sequencer bench's estimated loads.
 
 | corner | t_wl (ns) | t_sae (ns) | t_sense (ns) | t_out (ns) | t_write (ns) | model access (ns) | transistor access (ns) | error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.775 | 2.851 | 0.194 | 0.199 | 0.169 | 3.241 | 3.256 | 0.47 |
-| ss | 2.046 | 3.063 | 0.344 | 0.298 | 0.277 | 3.701 | 3.706 | 0.15 |
-| ff | 1.676 | 2.796 | 0.138 | 0.158 | 0.155 | 3.091 | 3.102 | 0.35 |
-| fs | 1.872 | 2.921 | 0.266 | 0.241 | 0.233 | 3.425 | 3.460 | 1.00 |
-| sf | 1.893 | 2.935 | 0.215 | 0.240 | 0.187 | 3.387 | 3.413 | 0.76 |
+| tt | 1.901 | 2.888 | 0.194 | 0.199 | 0.169 | 3.278 | 3.312 | 1.03 |
+| ss | 2.242 | 3.142 | 0.344 | 0.298 | 0.277 | 3.780 | 3.811 | 0.81 |
+| ff | 1.791 | 2.833 | 0.138 | 0.158 | 0.155 | 3.128 | 3.149 | 0.68 |
+| fs | 2.022 | 2.953 | 0.266 | 0.241 | 0.233 | 3.457 | 3.511 | 1.54 |
+| sf | 2.029 | 2.972 | 0.215 | 0.240 | 0.187 | 3.424 | 3.458 | 0.98 |
 
-Each row is one run of `signoff sim signoff/nunvex.toml model --corner CORNER --out build/model_CORNER`
-(extracted column and sense amplifier, schematic decoder, output latch and sequencer). Each took
-39 to 45 CPU seconds. The project's own rows hold t_wl, t_sae, t_sense, t_out and t_write to the
-budgets above at ss, where t_sense has 6 ps to spare. The transistor read's access is 16 to 33 ps
-above the read bench's, which reads the whole macro and simulates the kit's own cell netlists
-where this bench uses `build/kitcells.spice`.
+Each row is the model bench of the CI run of commit b83eec8 at that corner (extracted column and
+sense amplifier, schematic decoder and output latch, the routed sequencer with its wires). Each
+took 66 to 81 CPU seconds. The project's own rows hold t_wl, t_sae, t_sense, t_out and t_write to
+the budgets above at ss, where t_sense has 6 ps to spare. The transistor read's access is 38 to
+104 ps above the read bench's, which reads the whole macro and simulates the kit's own cell
+netlists where this bench uses `build/kitcells.spice`.
 
 ## Limits
 
