@@ -6,6 +6,58 @@ only 2 cores. Every bench runs single-threaded, so the sum of the CPU seconds of
 CI runs must stay at most 12,000 s. ``.ci/run`` prints that sum as its last line, from the shell's
 own count of the CPU time of every process it waited for.
 
+CI with the second sequencer
+----------------------------
+
+The clean-clone CI run of commit b83eec8, the first with the routed second sequencer in every
+bench, took 2690 s of wall time on 8 cores, and its processes used **16,705 CPU seconds**, over
+the 12,000 s budget by 4,705 s. ``signoff/pending`` lists it as ci_cpu_budget. The wall time of
+each run folder that signoff left (deck start to log end):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - wall s per run (tt, ss, ff, fs, sf)
+     - wall s
+   * - macro
+     - 5
+     - 1961, 2148, 2045, 2346, 1841
+     - 10341
+   * - read
+     - 5
+     - 328, 353, 260, 395, 249
+     - 1585
+   * - write
+     - 5
+     - 359, 396, 259, 295, 257
+     - 1566
+   * - power
+     - 1
+     - 678
+     - 678
+   * - split
+     - 21
+     - 31 to 38
+     - 695
+   * - is_write, is_snm (2 workers each)
+     - 2
+     - 349, 271
+     - 620
+   * - model
+     - 5
+     - 75, 69, 67, 82, 78
+     - 371
+
+Every transistor bench ran about 1.4 times as long as in the earlier CI runs. The read bench at tt,
+run alone by ``signoff sim signoff/nunvex.toml read --corner tt``, took 215 CPU s against 150 s
+of wall time in the CI run of 33a0457. Its deck, run by plain ngspice three side by side, took
+311 s with the second sequencer and 327 s with the first sequencer's synthesised netlist put in
+its place, so the growth is not the sequencer's. The flow now also runs twice, in ``make`` and as
+the flow bench, about 150 CPU s each. The cuts left are the estimator's CI samples (400 and 300 a
+region) and the macro deck's step, each to be checked against the row it feeds.
+
 CI with the model, logic and flow
 --------------------------------
 

@@ -17,7 +17,7 @@ estimated near 1e-10 by mean-shift importance sampling over its six thresholds.
    clk ─────────┐                 pre_n ───> precharge and equaliser (3 PMOS) x16 ─────────┤
    phase_clk ───┤ sequencer,      wen0/1 ──> write driver pair (2 NMOS) x16                │
    rst_n, ce ───┤ input           sel0/1 ──> column mux half (TG) x16    <── array 16 x 16 ┘
-   we, addr[0] ─┤ registers       sae ─────> sense amplifier x8 ──> output latch x8 ──> dout[7:0]
+   we, addr[0] ─┤ latches         sae ─────> sense amplifier x8 ──> output latch x8 ──> dout[7:0]
    din[7:0] ────┘ (SystemVerilog)
 
 The two columns of a bit sit side by side and share one sense amplifier and one output latch
@@ -99,8 +99,8 @@ Runs behind the figures
 
 Every figure below names one of these runs. "Extracted core" means the column and the sense
 amplifier as Magic extracts them (capacitance only), with the decoder, word-line drivers,
-output latches and sequencer as transistor schematics. The sequencer is the kit's standard
-cells from the synthesised netlist. signoff's own table calls these rows "met on the schematic",
+output latches as transistor schematics, and the sequencer as the kit's standard cells of its
+routed netlist with the router's wire capacitance. signoff's own table calls these rows "met on the schematic",
 because part of each netlist stays schematic, but the column and the sense amplifier in every
 run's ``cells.spice`` are the extracted netlists.
 
@@ -110,8 +110,10 @@ run's ``cells.spice`` are the extracted netlists.
    * - run
      - what it is
    * - CI
-     - the CI run of commit 33a0457 on a clean clone (``make check``, which calls ``signoff run``
+     - the CI run of commit b83eec8 on a clean clone (``make check``, which calls ``signoff run``
        on ``signoff/nunvex.toml``, ``signoff/column.toml`` and ``signoff/sense_amp.toml``)
+   * - power breakdown
+     - ``make power-breakdown`` at commit a71968b (``doc/power_breakdown.rst``)
    * - crossings
      - ``signoff sim signoff/nunvex.toml BENCH --corner CORNER --at AT``, once at each crossing of
        the supply and temperature ranges (``doc/crossings.rst``)
@@ -136,66 +138,60 @@ run's ``cells.spice`` are the extracted netlists.
 Access timing
 -------------
 
-Each 10 ns cycle is cut into eight 1.25 ns slots by the two edges of phase_clk. The slot column
-gives the edge that starts each event, counted from the clk rising edge. The measured column is
-the slowest read of the read bench, a 1 read at the far column right after writing 0, at ss,
-1.62 V, -40 C on the extracted core (plots run, the same deck as CI with its waveforms written
-out). Each time is from clk at 50% to the net at 50%.
+Each 10 ns cycle is cut into eight 1.25 ns slots by the two edges of phase_clk. The table gives
+the edge that starts each event, counted from the clk rising edge.
 
 .. list-table::
    :header-rows: 1
 
    * - event
-     - read slot (ns)
-     - write slot (ns)
+     - read (ns)
+     - write (ns)
      - edge
-     - read at ss, measured (ns)
+   * - access window opens (the word gate's enable)
+     - -1.25
+     - -1.25
+     - phase_clk fall of the cycle before
    * - inputs captured, precharge released
      - 0
      - 0
-     - clk and phase_clk rise
-     -
+     - clk rise
    * - word line on, write drivers on
      - 1.25
      - 1.25
-     - phase_clk fall
-     - 2.00 (wl15)
-   * - sense enable on, word line off
+     - phase_clk fall, through the word gate in a read and by clk_seen in a write
+   * - sense enable on, read word line off
      - 2.5
      -
-     - phase_clk rise
-     - 2.98 (sae), 3.35 (wl15 off)
-   * - dout valid
-     -
-     -
-     -
-     - 3.68 (dout7)
-   * - word line and write drivers off
+     - phase_clk rise, through the sense gate
+   * - write word line and write drivers off
      -
      - 3.75
-     - phase_clk fall
-     -
-   * - precharge on, sense enable off
+     - phase_clk fall, the window closes
+   * - sense enable off, then precharge on
      - 5.0
      - 5.0
-     - phase_clk rise
-     - 5.42 (sae off)
+     - clk fall
+
+A read's word line is one pulse of phase_n through the word gate, so no flip-flop sits in the
+access path. A write's word line starts one flip-flop delay after its edge, which the write
+figure, timed from the word line, does not see. Sense enable is held by a set-reset loop from the
+sense gate's pulse to the clk fall, and precharge cannot start before it has fallen, because the
+precharge gate takes sae as an input. The read bench measures the time from sense enable falling
+at bit 7's amplifier to precharge starting at column 15 at every corner (a row of the project's
+own). The plot below is a read at ss with the first sequencer (commit 33a0457), whose edges
+differ from these by tens of picoseconds. It has not been redrawn with the second.
 
 .. image:: read_ss.png
    :width: 600px
 
-The plot shows that read. Bit 7 reads column 15, so wl15 is seen at the far end of the word line
-(the extraction has no resistance, so wl15 is one node), and blb15 falls almost fully before sae.
-The bench runs at CI's setting with steps of up to 100 ps, so each edge rests on two or three
-time points, and the 50% times are interpolated as ngspice's own measures do. The plots run gave
-access 3.677 ns, the CI figure at ss. Write slots are not measured here. The write figure in
-the table below runs from the word line at 50% to the cell's crossing.
-
 Specification
 -------------
 
-Each row gives the smallest and largest value over the five corners and the seven crossings,
-with the place where each occurs, and the typical value at tt, 1.8 V, 27 C. The corners are tt
+Each row gives the smallest and largest value over the five corners, with the place where each
+occurs, and the typical value at tt, 1.8 V, 27 C. Rows marked crossings also cover the seven
+crossings of the supply and temperature ranges, which were run with the first sequencer and have
+not been rerun with the second. The corners are tt
 (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), fs (1.62 V, -40 C) and sf (1.62 V,
 125 C). In this kit fs has the slow nfet and the fast pfet.
 
@@ -219,12 +215,12 @@ with the place where each occurs, and the typical value at tt, 1.8 V, 27 C. The 
      - extracted core
    * - read access, clk to dout at 50% (ns)
      - at most 4.5
-     - 3.019 (ff, 1.98 V, -40 C)
-     - 3.237
-     - 3.677 (ss)
-     - CI, crossings
+     - 3.111 (ff)
+     - 3.270
+     - 3.707 (ss)
+     - CI
      - extracted core
-   * - read access, converged (ns)
+   * - read access, converged, first sequencer (ns)
      - at most 4.5
      - 3.046 (ff)
      - 3.187
@@ -235,15 +231,15 @@ with the place where each occurs, and the typical value at tt, 1.8 V, 27 C. The 
      - at most 3.5
      -
      -
-     - missed at ss (3.677, converged 3.604) and at ss, 125 C (3.582)
-     - CI, crossings
+     - missed at ss (3.707)
+     - CI
      - extracted core
    * - write, word line at 50% to cell crossing (ns)
      - at most 1.2
-     - 0.084 (ff, 1.98 V, -40 C)
-     - 0.127
-     - 0.240 (fs, 1.62 V, 125 C)
-     - CI, crossings
+     - 0.088 (ff)
+     - 0.109
+     - 0.162 (ss)
+     - CI
      - extracted core
    * - bitline split at sense enable, 15 cells opposite (mV)
      - at least 100
@@ -290,16 +286,16 @@ with the place where each occurs, and the typical value at tt, 1.8 V, 27 C. The 
    * - supply current at 100 MHz, alternating read and write (uA)
      -  at most 260
      -
-     - 256.3, and 266.7 with kit-cell junctions
+     - 249.9, and 259.7 with kit-cell junctions
      -
      - CI, see below
      - extracted core
    * - model read access against the transistors (%)
      - at most 10
-     - 0.15 (ss)
-     - 0.47
-     - 1.00 (fs)
-     - model bench
+     - 0.68 (ff)
+     - 1.03
+     - 1.54 (fs)
+     - CI
      - model against the extracted core
    * - failed checks of the self-checking sequencer bench
      - 0
@@ -317,14 +313,14 @@ with the place where each occurs, and the typical value at tt, 1.8 V, 27 C. The 
      - RTL
    * - worst setup slack of the routed sequencer, slow and fast corners, 5% derate (ns)
      - at least 0
-     - -0.749 (slow), missed
+     - 0.000 (slow and fast, a latch borrowing; 0.024 at slow on a flip-flop path), no failing endpoint
      -
      -
      - flow
      - routed netlist
    * - worst hold slack of the routed sequencer, slow and fast corners, 5% derate (ns)
      - at least 0
-     - -0.014 (fast), missed
+     - 0.144 (fast), no failing endpoint
      -
      -
      - flow
@@ -351,11 +347,10 @@ with the place where each occurs, and the typical value at tt, 1.8 V, 27 C. The 
      - CI
      - extracted column
 
-The read access figure is the slowest bit of three reads of the far column. At every corner the
-worst read is a 1 after writing 0. CI's setting is slow by 24 to 81 ps against the converged
-runs, so it errs on the safe side. The write time is longest at fs, 125 C (0.240 ns), one of the
-crossings, which the five corners do not contain. It still meets the row by 0.96 ns, so it is not
-a row of its own. The smallest split comes from the first read after a long idle, which starts
+The read access figure is the slowest bit of three reads of the far column. CI's setting was
+slow by 24 to 81 ps against the converged runs with the first sequencer, so it errs on the safe
+side. With the first sequencer the write time was longest at fs, 125 C (0.240 ns), one of the
+crossings, and met the row by 0.96 ns. The smallest split comes from the first read after a long idle, which starts
 from floating data lines (``doc/failures/data_line_droop.rst``). The later reads at that crossing
 give 1595 mV. No crossing misses a row.
 
@@ -409,8 +404,8 @@ its cell is silent, the table says so.
        at the output, driving 32 access gates and about 23 fF of wire across 16 columns. At ss
        the far column's word line reaches 50% 2.00 ns after clk, 0.75 ns after the phase_clk
        fall that opens it (plots run, extracted core)
-     - the word-line pulse is phase_clk itself, passed by a NAND whose enable is latched while
-       the gate is blocked, so no flip-flop delay sits in the access path
+     - a read's word-line pulse is phase_clk itself, passed by a kit clock gate whose enable is
+       latched while the gate is blocked, so no flip-flop delay sits in the access path
    * - high-threshold device
      - not discussed
      - none. The kit has a high-threshold pfet (pfet_01v8_hvt) but no high-threshold 1.8 V nfet,
@@ -495,15 +490,39 @@ Supply current
 --------------
 
 At tt, 100 MHz, with reads and writes alternating for 20 cycles and every write landing on
-opposite data, the macro and sequencer draw 256.3 uA (CI, power bench, extracted core). A rerun
-of the same deck by ``scripts/bitline_share.py``, which counts the current of each precharge
-pull-up, puts 70.2 uA of it (27.4%) on the bitlines (``doc/failures/supply_current_extracted.rst``).
+opposite data, the macro and its routed sequencer draw 249.9 uA (CI, power bench, extracted
+core). ``make power-breakdown`` runs the same deck with an ammeter in each block's feed, once with
+the kit's own cells as signoff runs them and once with the estimated junctions of
+``build/kitcells.spice`` (``doc/power_breakdown.rst``, generated):
 
-signoff simulates the kit's standard cells without junction areas. The same power deck run by
-plain ngspice with the estimated junctions of ``build/kitcells.spice`` gives 266.7 uA, so the
-macro as drawn misses the 260 uA row by 6.7 uA. The row stays open in ``signoff/pending``. The
-largest consumer left is the full swing of all 16 bitlines on the open word line, and a divided
-or self-timed word line, which changes the access scheme, is the lever that remains.
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - as signoff runs it (uA)
+     - with junctions (uA)
+   * - sequencer at 400 MHz
+     - 29.2
+     - 32.8
+   * - sequencer at 100 MHz
+     - 33.0
+     - 36.2
+   * - sequencer line drivers
+     - 67.6
+     - 71.0
+   * - bitline restore
+     - 67.6
+     - 67.3
+   * - predecoders and word-line drivers, sense amplifiers, output latches, cells
+     - 53.0
+     - 52.4
+   * - total
+     - 250.4
+     - 259.7
+
+With the junctions the macro meets the 260 uA row by 0.3 uA and misses the 250 uA budget of its
+second sequencer by 9.7 uA (``doc/failures/supply_budget.rst``). The first sequencer, routed the
+same way, drew 293.8 uA in signoff and 308.0 uA with the junctions.
 
 Yield
 -----
@@ -636,17 +655,17 @@ word-line load, the extracted sense amplifier and the output latch).
      - below 2
      - 85.6
    * - clk to the far word line at 50%, t_wl (ns)
-     - 1.775
-     - 2.046
-     - 1.676
-     - 1.872
-     - 1.893
+     - 1.901
+     - 2.242
+     - 1.791
+     - 2.022
+     - 2.029
    * - clk to sense enable at 50%, t_sae (ns)
-     - 2.851
-     - 3.063
-     - 2.796
-     - 2.921
-     - 2.935
+     - 2.888
+     - 3.142
+     - 2.833
+     - 2.953
+     - 2.972
    * - sense decision t_sense (ns)
      - 0.194
      - 0.344
@@ -672,27 +691,29 @@ word-line load, the extracted sense amplifier and the output latch).
      - 0.033
      - 0.031
    * - model read access (ns)
-     - 3.241
-     - 3.701
-     - 3.091
-     - 3.425
-     - 3.387
+     - 3.278
+     - 3.780
+     - 3.128
+     - 3.457
+     - 3.424
    * - transistor read access, bit 7 at the far row (ns)
-     - 3.256
-     - 3.707
-     - 3.102
-     - 3.460
-     - 3.413
+     - 3.312
+     - 3.811
+     - 3.149
+     - 3.511
+     - 3.458
    * - model against transistors (%)
-     - 0.47
-     - 0.15
-     - 0.35
-     - 1.00
-     - 0.76
+     - 1.03
+     - 0.81
+     - 0.68
+     - 1.54
+     - 0.98
 
-All figures are from the model bench, ``signoff sim signoff/nunvex.toml model --corner C`` at each
-corner (the same bench that CI runs), on the extracted column and sense amplifier with the
-schematic decoder, output latch and sequencer. At tt and fs the leakage is a few pA, below the simulator's
+The timing figures are from the model bench of the CI run of commit b83eec8 at each corner, on
+the extracted column and sense amplifier with the schematic decoder and output latch and the
+routed sequencer. The read current, capacitance, leakage and decision slope rows are from the
+model bench with the first sequencer (``signoff sim signoff/nunvex.toml model --corner C``), which
+the sequencer does not change. At tt and fs the leakage is a few pA, below the simulator's
 current tolerance, and prints as a small negative number. The split of I_read over C_bl exceeds
 vdd within the slot at every corner, so the model's split is clipped at vdd and its access is
 t_sae + t_sense + t_out. The transistor reads give a split of 1559 to 1928 mV at sense enable.
@@ -703,14 +724,16 @@ t_wl at most 2.45 ns, t_sae at most 3.3 ns, t_sense at most 0.35 ns, t_out at mo
 t_write at most 0.9 ns. The sense decision is the tight one, 0.344 ns. The model reads a split below 20 mV, the lower
 end of its decision fit, as unknown rather than extrapolate. A word-line driver drawn
 with a minimum-width pull-up (the planted fault ``tests/faults/wordline_pullup_minimum.patch``)
-moves t_wl at ss from 2.046 to 2.794 ns, which its row catches, while the re-characterised model
-still agrees with the transistors within 0.8%.
+moved t_wl at ss from 2.046 to 2.794 ns with the first sequencer, which its row caught. With the
+second it moves t_wl to 2.968 ns, but the cut-down transistor read no longer reads at all, so the
+bench stops and the row gives no value, and the fault is a listed miss (Open items).
 
 .. image:: read_access_range.png
    :width: 500px
 
 The plot gives the model's read access over the supply and temperature range at the tt, ss and ff
-process corners (``make model-range``, 27 points, ``doc/model_range.rst``). Every point
+process corners with the first sequencer (``make model-range``, 27 points, ``doc/model_range.rst``,
+not yet rerun with the second). Every point
 characterises the blocks afresh and reads with transistors beside the model. The slowest point is
 ss at 1.62 V and -40 C, 3.701 ns from the model and 3.706 ns from the transistors, and the largest
 difference is 1.25% (ff, 1.62 V, 125 C).
@@ -725,23 +748,19 @@ These are the rows of ``signoff/pending``. No release is cut while any of them s
 
    * - item
      - what is open
-   * - nunvex:spec:flow_setup_slack
-     - -0.749 ns at the slow Liberty corner. The slot flip-flop clk_sample_late is too slow for
-       its half-period paths to the slot gates. Three attempts met setup only with parts that
-       took the supply current at tt to 261.9 uA and more (``doc/failures/slot_flop_setup.rst``)
-   * - nunvex:spec:flow_hold_slack
-     - -0.014 ns at the fast Liberty corner, at the pulse hand-overs, which overlap by one
-       inverter delay. Met (0.025 ns) only together with the setup changes above
    * - supply_current_junctions
-     - 266.7 uA at tt with the kit cells' junctions, above the 260 uA row
-       (``doc/failures/supply_current_extracted.rst``)
+     - 259.7 uA at tt with the routed sequencer and the kit cells' junctions, inside the 260 uA
+       row but over the 250 uA budget of the second sequencer after three recorded attempts
+       (``doc/failures/supply_budget.rst``)
    * - routed_sequencer_supply
-     - the power bench with the routed sequencer in place of the synthesised one draws
-       279.4 uA, above the 260 uA row (``doc/routed_sequencer.rst``)
+     - the same figure against the budget that the routed sequencer was given
    * - kit_cell_junctions
      - a tool row. signoff simulates the kit's standard cells without junction areas
        (``doc/failures/kit_cell_junctions_dropped.rst``)
+   * - nunvex:faults:wordline_pullup_minimum
+     - a listed miss. Under the planted fault the model bench measures t_wl 2.968 ns at ss against
+       the 2.45 ns row, but its cut-down transistor read no longer reads, so the row gives no value
 
-The first four have one lever in common, a change of the access scheme (a divided or
-self-timed word line) that takes the full swing of every bitline out of the supply current and
-leaves room for stronger sequencer drivers. It gets a design review before it is built.
+The supply rows have one lever left, a divided word line that opens only the selected half of
+each row and takes the half-selected columns' restore (about 22 uA) out of the supply current.
+It changes the access scheme and gets a design review before it is built.

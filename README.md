@@ -15,7 +15,7 @@ thresholds, not by extrapolation.
  clk ─────────┐                 pre_n ───> precharge and equaliser (3 PMOS) x16 ─────────┤
  phase_clk ───┤ sequencer,      wen0/1 ──> write driver pair (2 NMOS) x16                │
  rst_n, ce ───┤ input           sel0/1 ──> column mux half (TG) x16    <── array 16 x 16 ┘
- we, addr[0] ─┤ registers       sae ─────> sense amplifier x8 ──> output latch x8 ──> dout[7:0]
+ we, addr[0] ─┤ latches         sae ─────> sense amplifier x8 ──> output latch x8 ──> dout[7:0]
  din[7:0] ────┘ (SystemVerilog)
 ```
 
@@ -25,7 +25,7 @@ thresholds, not by extrapolation.
 |---|---|---|
 | clk | input | 100 MHz clock, whose rising edge captures ce, we, addr and din |
 | phase_clk | input | 400 MHz phase clock with a rising edge on every clk rising edge |
-| rst_n | input | asynchronous reset of the sequencer, active low |
+| rst_n | input | reset of the sequencer, active low, asserted at once and released on a clk rise |
 | ce | input | an access takes place in this cycle |
 | we | input | 1 writes din, 0 reads |
 | addr[4:0] | input | word address, addr[0] picks the column of each pair and addr[4:1] the row |
@@ -36,111 +36,112 @@ thresholds, not by extrapolation.
 ## Results
 
 Every transistor figure below comes from the `signoff run` of each configuration inside `make
-check`, in the CI run of commit 33a0457 on a clean clone (the same figures as that of a38fd44).
-The cells and decks are unchanged since, but every transistor bench now simulates the routed
-sequencer with its wire capacitance in place of the synthesised one, and its runs so far are in
-`doc/routed_sequencer.rst`, not yet in this table. The model, logic and flow
-rows come from the runs named in the text after the table, which CI repeats. The column and the sense amplifier are drawn
-(`doc/layout.rst`) and every bench simulates them as Magic extracts them (capacitance only),
-with the decoder, word-line drivers, output latches and sequencer as transistor schematics. The
-figure in parentheses is the schematic with estimated wire loads, from the CI run of commit
-fb42137, the last one before the core was drawn. The schematic can no longer be rerun that way,
-because the drawn blocks have lost their wire-load capacitors.
+check`, in the CI run of commit b83eec8 on a clean clone. Every transistor bench simulates the
+column and the sense amplifier as Magic extracts them (capacitance only, `doc/layout.rst`), the
+decoder, word-line drivers and output latches as transistor schematics, and the sequencer as the
+kit cells of its routed netlist with the router's wire capacitance (`doc/routed_sequencer.rst`).
+The figure in parentheses is the first sequencer's, synthesised, from the CI run of commit
+33a0457.
 
 | row | limit | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|---|
 | words correct in the 128-cycle march (function_tt, function) | at least 64 | 64 (64) | 64 (64) | 64 (64) | 64 (64) | 64 (64) |
-| read access, clock edge to dout at 50% (read_access) | at most 4.5 ns | 3.24 (3.13) | 3.68 (3.49), converged 3.60 | 3.07 (2.99) | 3.43 (3.25) | 3.38 (3.25) |
-| write, word line at 50% to cell crossing (write_time) | at most 1.2 ns | 0.127 (0.070) | 0.199 (0.101) | 0.108 (0.053) | 0.178 (0.095) | 0.135 (0.068) |
-| bitline split at sense enable, 15 cells opposite (bitline_split) | at least 100 mV | | 1311 (1544) at 125 C | | | |
+| read access, clock edge to dout at 50% (read_access) | at most 4.5 ns | 3.27 (3.24) | 3.71 (3.68) | 3.11 (3.07) | 3.45 (3.43) | 3.40 (3.38) |
+| write, word line at 50% to cell crossing (write_time) | at most 1.2 ns | 0.109 (0.127) | 0.162 (0.199) | 0.088 (0.108) | 0.156 (0.178) | 0.112 (0.135) |
+| sense enable falling to precharge starting, far column (sense_before_precharge, own row) | at least 0 ns | 0.168 | 0.350 | 0.070 | 0.243 | 0.195 |
+| bitline split at sense enable, 15 cells opposite (bitline_split) | at least 100 mV | | 1311 (1311) at 125 C | | | |
 | weak cell read in 20 mismatch samples (read_mismatch) | 1 in every sample | | 20 of 20 (20 of 20) at 125 C | | | |
 | read SNM, word line on (read_snm), bitcell schematic | at least 140 mV | 418 | 420 | 374 | 450 | 304 |
 | write-failure probability (write_fail), bitcell schematic | at most 1e-10 | | 1.6e-22 (rel. error 0.13, 400 samples a region) | | | |
 | read-SNM failure probability (stretch), bitcell schematic | at most 1e-10 | | | 2.4e-47 (rel. error 0.17, 300 samples a region) | | |
-| supply current, alternating read and write (supply_current) | at most 260 uA | 256.3 (237.8) | | | | |
+| supply current, alternating read and write (supply_current) | at most 260 uA | 249.9 (256.3) | | | | |
 | sense amplifier offset sigma, own row of `signoff/sense_amp.toml` | at most 20 mV | 8.5 (40 samples) | 9.4 (20 samples) | 9.8 (20 samples) | | |
 | far cell's write time in the column alone, own row of `signoff/column.toml` | at most 1.2 ns | 0.247 | 0.364 | 0.219 | | |
-| model read access against the transistors (model_agreement), model | at most 10% | 0.47 | 0.15 | 0.35 | 1.00 | 0.76 |
-| model read access, model (transistor read of the far bit) | | 3.241 (3.256) | 3.701 (3.706) | 3.091 (3.102) | 3.425 (3.460) | 3.387 (3.413) |
-| model parameters at ss, own rows: t_wl, t_sae, t_sense, t_out, t_write (ns) | 2.45, 3.3, 0.35, 0.45, 0.9 | | 2.046, 3.063, 0.344, 0.298, 0.277 | | | |
+| model read access against the transistors (model_agreement), model | at most 10% | 1.03 | 0.81 | 0.68 | 1.54 | 0.98 |
+| model parameters at ss, own rows: t_wl, t_sae, t_sense, t_out, t_write (ns) | 2.45, 3.3, 0.35, 0.45, 0.9 | | 2.242, 3.142, 0.344, 0.298, 0.277 | | | |
 | failed checks of the logic bench (logic_bench) | 0 | 0 (no corner) | | | | |
 | outputs unknown after reset in Icarus (logic_reset) | 0 | 0 (no corner) | | | | |
-| worst setup slack of the routed sequencer, slow and fast Liberty, 5% derate (flow_setup_slack) | at least 0 ns | -0.749 (slow), **missed** | | | | |
-| worst hold slack, same (flow_hold_slack) | at least 0 ns | -0.014 (fast), **missed** | | | | |
+| worst setup slack of the routed sequencer, slow and fast Liberty, 5% derate (flow_setup_slack) | at least 0 ns | 0.000 at both, 0 failing endpoints, total negative slack 0 (first sequencer -0.749, 39 failing) | | | | |
+| worst hold slack, same (flow_hold_slack) | at least 0 ns | 0.144 (fast), 0 failing endpoints (first sequencer -0.014) | | | | |
 | violations after detailed routing (flow_route_violations) | 0 | 0 | | | | |
 
 Read access is the worst of three reads of the far column (a 0 after writing 1, a 1 after writing
-0, and the pair partner). CI's setting is slow by 24 to 81 ps against a converged run, 73 ps at ss,
-where the converged access is 3.604 ns (`doc/access_convergence.rst`). The 4.5 ns row keeps at
-least 0.82 ns at every corner. The 3.5 ns stretch goal, met on the schematic, is missed at ss on
-the extracted core by 0.18 ns (0.10 ns converged), because the drawn sense amplifier decides about
-0.12 ns later than its schematic (`doc/layout.rst`). The bitline split clears 6.4 times the worst
-offset sigma (63 mV at 9.8 mV) twenty times over.
+0, and the pair partner). CI's setting was slow by 24 to 81 ps against a converged run with the
+first sequencer (`doc/access_convergence.rst`). The 4.5 ns row keeps at least 0.79 ns at every corner. The
+3.5 ns stretch goal is missed at ss on the extracted core, because the drawn sense amplifier
+decides about 0.12 ns later than its schematic (`doc/layout.rst`). Sense enable falls before
+precharge starts at every corner, by 0.070 ns at ff and more elsewhere, because the precharge
+gate takes sae as an input.
 
-The supply current row is met in signoff, with the bitlines taking 70.2 uA of it (27.4%, from
-`scripts/bitline_share.py` on the power run). signoff simulates the kit's standard cells (the
-sequencer, the bench drivers and the dout loads) from the kit's own netlists, which have no
-junction areas. The same power deck run by plain ngspice with the estimated junctions of
-`build/kitcells.spice` gives 266.7 uA on the extracted core, so the macro as drawn misses the
-260 uA row by 6.7 uA, and `signoff/pending` says so. `doc/failures/supply_current_extracted.rst`
-has the three attempts made and the change of access scheme that is left.
+The access sequencer (`rtl/sequencer.sv`) is the second one. Its word gate and sense gate are kit
+clock gates whose enables are launched a whole phase_clk period ahead by an edge of the same
+polarity, a write's word line is one window from one flip-flop, sense enable is set by the sense
+gate and held by a set-reset loop until clk falls, and the row address and the access request come
+from latches that are open while clk is low. clk has one buffer and no tree. The routed netlist
+(52 cells, `flow/run.sh`, the `flow` bench) meets setup and hold at the slow and the fast Liberty
+corner with the 5% derate, with no failing endpoint and no negative slack. The worst setup path
+that is not a latch borrowing keeps 0.024 ns at the slow corner, the worst hold 0.144 ns at the fast
+one, and routing leaves no violation (`doc/routed_sequencer.rst`). Every transistor bench
+simulates that routed netlist with the router's wire capacitance. The logic bench
+(`benches/logic.sh`, `signoff sim signoff/nunvex.toml logic --corner tt`) runs 504 cycles through
+the model around the sequencer RTL: the 128-cycle march, directed and random accesses, back-to-back
+writes of opposite data, reads right after writes and reset released in each of the eight slots
+of a cycle. It checks every read, every output level and edge, the access dropped after reset and
+that an idle cycle moves no line but ra. `doc/datasheet.rst` gives the input timing that the
+sequencer is timed for (0.1 ns of skew between clk and phase_clk, and each input's setup and hold
+against clk).
+
+The supply current row is met in signoff at 249.9 uA. signoff simulates the kit's standard cells
+from the kit's own netlists, which have no junction areas. `make power-breakdown` runs the same
+deck by plain ngspice with the estimated junctions of `build/kitcells.spice` and an ammeter in
+each block's feed: 259.7 uA, inside the 260 uA row but over the 250 uA budget of the second
+sequencer, which three recorded attempts did not reach (`doc/failures/supply_budget.rst`). The
+bitline restore (67 uA) and the line drivers that every access swings (71 uA) are most of it,
+and the lever left is a divided word line, which needs its own design review.
+`doc/power_breakdown.rst` has the split. The first sequencer, routed the same way, drew 293.8 uA.
+
+Two of the three planted faults of `signoff/nunvex.toml` are caught (swapped_cell_widths by
+read_snm, early_sense_enable by the logic bench). Under the third, wordline_pullup_minimum, the
+model bench measures the slower word line (2.968 ns against the 2.45 ns row at ss) but its
+cut-down transistor read no longer reads at all, so the row gives no value, and the fault is a
+listed miss in `signoff/pending`.
 
 The cell's crossings of the supply and temperature ranges, and the read, write and split benches
-at the same crossings on the extracted core, meet every row (`doc/crossings.rst`). The long yield
-run (`make yield`, 3,000 samples a region) gives a write-failure probability of 1.7e-22 at ss and
-a read-SNM failure probability of 2.7e-47 at ff, with relative errors of 0.046 and 0.056
+at the same crossings on the extracted core, met every row with the first sequencer
+(`doc/crossings.rst`). They have not been rerun with the second. The long yield run (`make
+yield`, 3,000 samples a region) gives a write-failure probability of 1.7e-22 at ss and a
+read-SNM failure probability of 2.7e-47 at ff, with relative errors of 0.046 and 0.056
 (`doc/yield_results.rst`).
 
 The real-number model (`model/`) takes its parameters from block simulations at each corner
 inside the `model` bench (`signoff sim signoff/nunvex.toml model --corner C`) and agrees with a
-transistor read within 1% at every corner. That transistor read is cut down to one bit: the
-sequencer, both predecoders, the far row's word-line drivers, the two extracted columns of bit 7,
-the extracted sense amplifier and one output latch. The other 14 columns hang on the far word
-line as their measured word-line capacitance and the other 7 amplifiers on sense enable in the
-same way, so the far word line and sense enable carry their real loads. It reads 16 to 33 ps
-slower than the read bench, because it simulates the kit cells with junction areas
-(`model/README.md`). The split of I_read over C_bl exceeds vdd before sense enable at every
-corner, so access is set by the phase-clock edge to sense enable. `make model-range` runs the
-model bench over 1.62 to 1.98 V and -40 to 125 C at tt, ss and ff (`doc/model_range.rst`), and
-`doc/datasheet.rst` gathers every figure.
-
-The logic bench (`benches/logic.sh`, `signoff sim signoff/nunvex.toml logic --corner tt`) runs 504
-cycles through the model around the sequencer RTL: the 128-cycle march, directed and random
-accesses, and reset released in each of the eight slots of a cycle. It checks every read, every
-output level, the slot order, the access dropped after reset and that an idle cycle moves no line
-but ra. The routed
-sequencer (`flow/run.sh`, the `flow` bench) routes with no violation but misses setup at the slow
-Liberty corner by 0.749 ns and hold at the fast one by 0.014 ns. Three recorded attempts
-(`doc/failures/slot_flop_setup.rst`) met both, but only with parts that took the power bench to
-261.9 uA and more, over the 260 uA row, so the RTL is unchanged and both rows stay in
-`signoff/pending`. With the routed netlist and its wires, which every bench now simulates, the
-macro reads in time but the power bench draws 293.8 uA at tt, over its 260 uA row
-(`doc/routed_sequencer.rst`), and `doc/power_breakdown.rst` splits that current among the blocks.
+transistor read within 1.6% at every corner. That transistor read is cut down to one bit:
+the sequencer, both predecoders, the far row's word-line drivers, the two extracted columns of bit
+7, the extracted sense amplifier and one output latch, with the other columns and amplifiers on
+the far word line and sense enable as their measured loads (`model/README.md`). `make
+model-range` and its record `doc/model_range.rst` are from the first sequencer and have not been
+rerun. `doc/datasheet.rst` gathers every figure.
 
 The macro-level decks name the column's inner nets as signoff names them in the extraction
 (`xr0_q` for `xr0.q`), so `signoff sim ... --schematic` no longer runs them.
 
-CI on a clean clone of commit 5f3c956, the first with the model, logic and flow benches, took
-2093 s of wall time on 8 cores, and its processes used 11,374 CPU seconds, inside the 12,000 s
-that a 2-core machine can spend in 120 minutes (the CI run of 33a0457 before them used 10,757 s).
-The table gives the wall time of each run of the bench figures' CI run (33a0457), with the new
-benches from the run of 5f3c956. Up to eight benches run side by side, so the rows add up to more
-than the CPU total. `doc/cpu_ledger.rst` keeps the ledger. The pytest run took 51 s.
+CI on a clean clone of commit b83eec8 took 2690 s of wall time on 8 cores, and its processes used
+16,705 CPU seconds, over the 12,000 s that a 2-core machine can spend in 120 minutes. Each bench
+ran about 1.4 times longer than in the CI runs of the first sequencer (the read at tt took 215 s
+alone against 150 s), and the old sequencer in today's read deck ran as long as the new one (327
+against 311 s side by side), so the growth is not the sequencer's. `signoff/pending` lists the
+budget as ci_cpu_budget, and `doc/cpu_ledger.rst` keeps the ledger. The pytest run took 110 s.
 
 | bench (wall time of one single-threaded run, s) | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|
-| macro | 1474 | 1838 | 1453 | 1660 | 1425 |
-| read | 150 | 159 | 153 | 159 | 147 |
-| write | 143 | 149 | 135 | 155 | 194 |
-| power | 446 | | | | |
-| split (21 runs at ss, 125 C) | | 10 to 13 each, 245 in all | | | |
-| snm | 1 or less at every corner | | | | |
-| is_write (2 workers) | | 192 | | | |
-| is_snm (2 workers) | | | 146 | | |
-| sense amplifier offset (40 samples at tt, 20 at ss and ff, 3 each) | 231 in all | | | | |
-| model (its own CPU count, s) | 39.8 | 43.4 | 44.4 | 43.9 | 46.3 |
-| logic bench | 1 | | | | |
-| OpenROAD flow of the sequencer (2 cores, 73 CPU s) | 60 | | | | |
+| macro | 1961 | 2148 | 2045 | 2346 | 1841 |
+| read | 328 | 353 | 260 | 395 | 249 |
+| write | 359 | 396 | 259 | 295 | 257 |
+| power | 678 | | | | |
+| split (21 runs at ss, 125 C) | | 31 to 38 each, 695 in all | | | |
+| is_write (2 workers) | | 349 | | | |
+| is_snm (2 workers) | | | 271 | | |
+| model | 75 | 69 | 67 | 82 | 78 |
 
 ## Use
 
@@ -162,8 +163,8 @@ has changed), writes the transistor netlist of the routed result with its wire c
 | `make yield` | the long estimator run, 3,000 samples a region at ss (write) and ff (read SNM), with a 3,000-point sphere check a region and 2,000 plain Monte Carlo cells at ff, written to `doc/yield_results.rst` (80.5 minutes on 2 workers) |
 
 `.ci/run` installs what is missing, calls `make check` and prints the wall time and the CPU
-time of all the processes it ran. The last line of a `signoff run` is its verdict. Only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+time of all the processes it ran. The last line of a `signoff run` is its verdict.
+Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which holds every row that is not met yet and every part of the
 specification that is not built yet.
 
