@@ -34,7 +34,7 @@ The settings that depart from the stock flow:
   no hold buffers where the hold is met.
 
 ``flow/run.sh`` (the ``flow`` bench, ``signoff sim signoff/nunvex.toml flow --corner tt``)
-printed, at commit a71968b:
+printed, at commit a71968b and in the CI run of b83eec8:
 
 .. list-table::
    :header-rows: 1
