@@ -17,7 +17,7 @@ writer = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(writer)
 
 PORTS = ["a", "y", "ra1", "ra2", "vdd", "vss"]
-# mini.spef in fF, by the netlist's node names
+# mini_spef.txt (a hand-written SPEF) in fF, by the netlist's node names
 KNOWN_FF = {"a": 1.2, "n1": 3.4, "y": 0.8, "ra1": 2.1, "ra2": 0.6}
 
 
@@ -39,7 +39,7 @@ def capacitors(spef_path, design=None):
 
 
 def edited(tmp_path, old, new, count=1):
-    text = (CASES / "mini.spef").read_text()
+    text = (CASES / "mini_spef.txt").read_text()
     assert text.count(old) == count, old
     path = tmp_path / "edited.spef"
     path.write_text(text.replace(old, new))
@@ -47,7 +47,7 @@ def edited(tmp_path, old, new, count=1):
 
 
 def test_known_capacitance_in_femtofarads():
-    found = capacitors(CASES / "mini.spef")
+    found = capacitors(CASES / "mini_spef.txt")
     assert found.keys() == KNOWN_FF.keys()        # n2 joins one pin only, so it gets none
     for node, value in KNOWN_FF.items():
         assert found[node] == pytest.approx(value, rel=1e-9), node
@@ -55,7 +55,7 @@ def test_known_capacitance_in_femtofarads():
 
 def test_unit_is_read_from_the_header(tmp_path):
     # the same file in fF, every value 1000 times larger, gives the same capacitors
-    text = (CASES / "mini.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    text = (CASES / "mini_spef.txt").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
     for old, new in (("0.0012", "1.2"), ("0.0034", "3.4"), ("0.0008", "0.8"), ("0.0021", "2.1"),
                      ("0.0006", "0.6"), ("0.0003", "0.3"), ("0.0005", "0.5"), ("0.0004", "0.4"),
                      ("0.0010", "1.0"), ("0.0011", "1.1"), ("0.0007", "0.7")):
@@ -88,7 +88,7 @@ def test_garbled_spef_fails(tmp_path, old, new, message):
 
 
 def test_truncated_spef_fails(tmp_path):
-    text = (CASES / "mini.spef").read_text()
+    text = (CASES / "mini_spef.txt").read_text()
     path = tmp_path / "cut.spef"
     path.write_text(text[:text.index("*D_NET y")] + "*D_NET y 0.0008\n*CONN\n*I *4:Y O\n")
     with pytest.raises(writer.NetlistError, match="ends inside \\*D_NET y"):
@@ -101,7 +101,7 @@ def test_missing_spef_fails(tmp_path):
 
 
 def test_unannotated_routed_net_fails(tmp_path):
-    text = (CASES / "mini.spef").read_text()
+    text = (CASES / "mini_spef.txt").read_text()
     start = text.index("*D_NET y")
     path = tmp_path / "no_y.spef"
     path.write_text(text[:start] + text[text.index("*END", start) + 5:])
@@ -110,7 +110,7 @@ def test_unannotated_routed_net_fails(tmp_path):
 
 
 def test_spef_net_that_the_netlist_lacks_fails(tmp_path):
-    text = (CASES / "mini.spef").read_text() + "\n*D_NET ghost 0.0001\n*CAP\n1 ghost 0.0001\n*END\n"
+    text = (CASES / "mini_spef.txt").read_text() + "\n*D_NET ghost 0.0001\n*CAP\n1 ghost 0.0001\n*END\n"
     path = tmp_path / "ghost.spef"
     path.write_text(text)
     with pytest.raises(writer.NetlistError, match="net ghost, which the netlist lacks"):
@@ -119,7 +119,7 @@ def test_spef_net_that_the_netlist_lacks_fails(tmp_path):
 
 def test_cells_without_devices_are_dropped_and_counted():
     components = writer.read_def_components(CASES / "mini.def")
-    instances, found, dropped, used = writer.build(module(), kit_cell, PORTS, writer.read_spef(CASES / "mini.spef"),
+    instances, found, dropped, used = writer.build(module(), kit_cell, PORTS, writer.read_spef(CASES / "mini_spef.txt"),
                                                    components)
     assert dropped == Counter({"sky130_fd_sc_hd__fill_1": 2, "sky130_fd_sc_hd__fill_8": 1,
                                "sky130_fd_sc_hd__tapvpwrvgnd_1": 1})
