@@ -4,8 +4,10 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# one target a configuration, so that make -j runs them beside one another
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: all setup layout pictures netlists same-netlists macro check test signoff yield plots model-range power-breakdown flow clean
+.PHONY: all setup layout pictures netlists same-netlists macro check test signoff $(SIGNOFF_RUNS) yield plots model-range power-breakdown flow clean
 
 all: setup build/sequencer.spice layout
 
@@ -62,10 +64,15 @@ macro: all
 test: all same-netlists
 	python3 -m pytest -q tests
 
-signoff: all
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+signoff: $(SIGNOFF_RUNS)
 
-check: test signoff
+$(SIGNOFF_RUNS): signoff-%: all same-netlists
+	signoff run signoff/$*.toml
+
+# The macro's march at its slowest corner sets CI's wall time, so the tests and the two small
+# configurations run beside it. Each target's output is printed whole when it ends.
+check: all same-netlists
+	$(MAKE) --no-print-directory -j 4 --output-sync=target test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -129,6 +129,14 @@ def read_checks(cycles, hold_after=True):
     return "\n".join(lines) + "\n"
 
 
+# Device bypass reuses a transistor's last evaluation while its terminal voltages stay inside the
+# Newton tolerances. Most of the array sits still in any cycle, so the timing decks and the march
+# take it, which cuts their device load by about a quarter and moves access and write times by
+# under 0.1 ps. It also holds slowly drifting leakage stale, so the power deck keeps every
+# evaluation (bypass moved its supply by 0.48 uA). doc/cpu_ledger.rst has the runs.
+BYPASS = "bypass=1"
+
+
 def deck(title, cycles, control, initial=None, options=None, extra=""):
     text = f"* {title}\n" + HEADER + includes() + dut() + stimulus(cycles)
     if initial is not None:
@@ -163,7 +171,7 @@ def macro_deck():
     def control(stop):
         return (f"save v(vdd) {saves}\ntran 100p {stop:.1f}n 0 1n\n" + read_checks(cycles))
     return deck("Nunvex macro, 128-cycle march at 100 MHz", cycles, control,
-                initial={a: 0x5A if a % 3 else 0xA5 for a in range(32)}, options="reltol=3e-3 trtol=20")
+                initial={a: 0x5A if a % 3 else 0xA5 for a in range(32)}, options=f"{BYPASS} reltol=3e-3 trtol=20")
 
 
 def worst(name, values):
@@ -247,7 +255,7 @@ def read_deck():
                  f"tran 100p {stop:.1f}n"] + access_checks(READ_MEASURED) + precharge_order_checks(reads)
         return "\n".join(lines) + "\n" + read_checks(cycles, hold_after=False)
     return deck("Nunvex read access at the far column, after opposite data and after the pair partner",
-                cycles, control, initial={far: 0xFF, other: 0x00}, extra=threshold_probes())
+                cycles, control, initial={far: 0xFF, other: 0x00}, options=BYPASS, extra=threshold_probes())
 
 
 def write_deck():
@@ -269,7 +277,7 @@ def write_deck():
             lines.append("print write_ns")
         return "\n".join(lines) + "\n"
     return deck("Nunvex write, near and far column, both data, and the far word rewritten at once", cycles, control,
-                initial={near: 0x00, far: 0x00})
+                initial={near: 0x00, far: 0x00}, options=BYPASS)
 
 
 def power_deck():
