@@ -214,9 +214,18 @@ def write_deck(header, netlist, loads):
     q, qb = f"xw.xr{FAR_ROW}_q", f"xw.xr{FAR_ROW}_qb"
     lines = [f"save v(vdd) v(wl) v({q}) v({qb})", "tran 20p 9.5n",
              "meas tran supply find v(vdd) at=0.2n", "let half = supply / 2",
-             "meas tran open1 when v(wl)=half rise=1", f"meas tran cross1 when v({q})=v({qb}) cross=1 td=0.5n",
-             "meas tran open2 when v(wl)=half rise=2", f"meas tran cross2 when v({q})=v({qb}) cross=1 td=5.5n"]
-    lines += echo("write1_ns", "(cross1 - open1) * 1e9") + echo("write0_ns", "(cross2 - open2) * 1e9")
+             f"meas tran level1 find v({q}) at=5.0n", f"meas tran level0 find v({q}) at=9.4n",
+             "let write1_ok = level1 gt half", "let write0_ok = level0 lt half",
+             "let both_ok = write1_ok * write0_ok"]
+    lines += echo("far_writes_ok", "write1_ok + write0_ok")
+
+    # A write that did not land has no crossing, and the second write crosses only after the first.
+    lines += ["if write1_ok > 0", "meas tran open1 when v(wl)=half rise=1",
+              f"meas tran cross1 when v({q})=v({qb}) cross=1 td=0.5n"]
+    lines += echo("write1_ns", "(cross1 - open1) * 1e9") + ["end"]
+    lines += ["if both_ok > 0", "meas tran open2 when v(wl)=half rise=2",
+              f"meas tran cross2 when v({q})=v({qb}) cross=1 td=5.5n"]
+    lines += echo("write0_ns", "(cross2 - open2) * 1e9") + ["end"]
     return text + control(lines)
 
 
@@ -284,82 +293,100 @@ def read_deck(header, netlist, loads):
     # about 300 mV off both bitlines when the mux opens.
     text += ".ic v(xol.q)=0 v(xol.qb)={vdd} v(dl)={vdd} v(dlb)={vdd} v(xsa.s)={vdd} v(xsa.sb)={vdd}\n"
     first, second = gen_benches.edge(0), gen_benches.edge(1)
+    sample1, sample0 = first + gen_benches.PERIOD_NS - 0.5, second + gen_benches.PERIOD_NS - 0.5
     lines = ["save v(vdd) v(clk) v(wl15) v(sae) v(dl) v(dlb) v(dout7)",
-             f"tran 100p {second + 5.0:.1f}n",
+             f"tran 100p {second + gen_benches.PERIOD_NS:.1f}n",
              "meas tran supply find v(vdd) at=1n", "let half = supply / 2",
              "meas tran clock1 when v(clk)=half rise=2", "meas tran clock0 when v(clk)=half rise=3",
-             f"meas tran word1 when v(wl15)=half rise=1 td={first:.3f}n",
-             f"meas tran sense1 when v(sae)=half rise=1 td={first:.3f}n",
-             "meas tran dl1 find v(dl) at=sense1", "meas tran dlb1 find v(dlb) at=sense1",
-             f"meas tran valid1 when v(dout7)=half rise=1 td={first:.3f}n",
-             f"meas tran valid0 when v(dout7)=half fall=1 td={second:.3f}n"]
-    lines += echo("transistor_t_wl_ns", "(word1 - clock1) * 1e9")
+             f"meas tran wl_peak max v(wl15) from={first:.3f}n to={second:.3f}n",
+             f"meas tran sae_peak max v(sae) from={first:.3f}n to={second:.3f}n",
+             f"meas tran level1 find v(dout7) at={sample1:.3f}n",
+             f"meas tran level0 find v(dout7) at={sample0:.3f}n",
+             "let read1_ok = level1 gt half", "let read0_ok = level0 lt half",
+             "let both_ok = read1_ok * read0_ok"]
+    lines += echo("transistor_reads_ok", "read1_ok + read0_ok")
+
+    # Each edge is measured only where it took place, so that a read that failed leaves no failed
+    # measure in the log. dout falls in the second read only after the first has raised it.
+    lines += ["if wl_peak > half", f"meas tran word1 when v(wl15)=half rise=1 td={first:.3f}n"]
+    lines += echo("transistor_t_wl_ns", "(word1 - clock1) * 1e9") + ["end"]
+    lines += ["if sae_peak > half", f"meas tran sense1 when v(sae)=half rise=1 td={first:.3f}n",
+              "meas tran dl1 find v(dl) at=sense1", "meas tran dlb1 find v(dlb) at=sense1"]
     lines += echo("transistor_t_sae_ns", "(sense1 - clock1) * 1e9")
-    lines += echo("transistor_split_mv", "(dl1 - dlb1) * 1000")
-    lines += echo("transistor_access_rise_ns", "(valid1 - clock1) * 1e9")
-    lines += echo("transistor_access_fall_ns", "(valid0 - clock0) * 1e9")
+    lines += echo("transistor_split_mv", "(dl1 - dlb1) * 1000") + ["end"]
+    lines += ["if read1_ok > 0", f"meas tran valid1 when v(dout7)=half rise=1 td={first:.3f}n"]
+    lines += echo("transistor_access_rise_ns", "(valid1 - clock1) * 1e9") + ["end"]
+    lines += ["if both_ok > 0", f"meas tran valid0 when v(dout7)=half fall=1 td={second:.3f}n"]
+    lines += echo("transistor_access_fall_ns", "(valid0 - clock0) * 1e9") + ["end"]
     return text + control(lines)
 
 
 # Runs
 
 class Runner:
+    """ngspice and Icarus in the run folder. A tool that fails, or output that can't be read, is a BenchError."""
+
     def __init__(self, folder):
         self.folder = Path(folder)
         self.cpu_s = 0.0
         (self.folder / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
 
-    def spice(self, name, text, required):
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(text)
+    def _timed(self, command, **options):
         before = os.times()
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
-                             env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=900)
+        run = subprocess.run(command, capture_output=True, text=True, **options)
         after = os.times()
         self.cpu_s += (after.children_user - before.children_user) + (after.children_system - before.children_system)
-        log = run.stdout + run.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if run.returncode != 0:
-            raise BenchError(f"ngspice exited with {run.returncode} on {deck.name}; see {name}.log")
-        try:
-            return measure.figures(log, required)
-        except measure.MeasureError as error:
-            raise BenchError(f"{deck.name}: {error}") from None
+        return run
 
-    def model(self, params):
+    def ngspice(self, deck):
+        run = self._timed(["ngspice", "-b", deck.name], cwd=self.folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                          timeout=900)
+        return run.returncode, run.stdout + run.stderr
+
+    def icarus(self, params):
         binary = self.folder / "model.vvp"
         sources = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v", ROOT / "rtl" / "sequencer.sv",
                    ROOT / "model" / "nunvex_model.sv", ROOT / "model" / "model_tb.sv"]
         for source in sources:
             if not source.is_file():
                 raise BenchError(f"{source} is missing")
-        before = os.times()
-        compiled = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", str(binary)]
-                                  + [str(s) for s in sources], capture_output=True, text=True, timeout=300)
+        compiled = self._timed(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", str(binary)]
+                               + [str(s) for s in sources], timeout=300)
         if compiled.returncode != 0:
             raise BenchError("iverilog failed: " + (compiled.stderr.strip().splitlines() or ["?"])[0])
-        run = subprocess.run(["vvp", "-n", str(binary), f"+params={params}"], cwd=self.folder, capture_output=True,
-                             text=True, timeout=300)
-        after = os.times()
-        self.cpu_s += (after.children_user - before.children_user) + (after.children_system - before.children_system)
-        (self.folder / "model.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0 or "$finish" not in run.stdout:
-            raise BenchError(f"the model run stopped (exit {run.returncode}); see model.log")
+        run = self._timed(["vvp", "-n", str(binary), f"+params={params}"], cwd=self.folder, timeout=300)
+        return run.returncode, run.stdout, run.stderr
+
+    def spice(self, name, text, required, optional=()):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+        code, log = self.ngspice(deck)
+        (self.folder / f"{name}.log").write_text(log)
+        if code != 0:
+            raise BenchError(f"ngspice exited with {code} on {deck.name}; see {name}.log")
         try:
-            result = measure.figures(run.stdout, ("failures", "access_rise_ns", "access_fall_ns", "access_ns",
-                                                  "split_mv"))
+            return measure.figures(log, required, optional)
+        except measure.MeasureError as error:
+            raise BenchError(f"{deck.name}: {error}") from None
+
+    def model(self, params):
+        code, output, errors = self.icarus(params)
+        (self.folder / "model.log").write_text(output + errors)
+        if code != 0 or "$finish" not in output:
+            raise BenchError(f"the model run stopped (exit {code}); see model.log")
+        try:
+            return measure.figures(output, ("failures", "split_mv"), ("access_rise_ns", "access_fall_ns", "access_ns"))
         except measure.MeasureError as error:
             raise BenchError(f"model run: {error}") from None
-        if result["failures"] != 0:
-            raise BenchError(f"the model read {result['failures']:g} words wrong; see model.log")
-        return result
 
 
 def characterise(runner, header, netlist):
+    """Parameters of the model, the loads behind them and the outcomes of the block runs. A block
+    that misread or did not write leaves its parameters out, and the outcome says so."""
     loads = runner.spice("loads", loads_deck(header, netlist),
                          ("i_read_ua", "c_bl_ff", "i_leak_ua", "c_wl_ff", "c_sae_ff", "vdd_v"))
-    for name in ("i_read_ua", "c_bl_ff", "c_wl_ff", "c_sae_ff"):
+    for name in ("c_bl_ff", "c_wl_ff", "c_sae_ff"):
         if loads[name] <= 0:
             raise BenchError(f"{name} came out {loads[name]:g}, not positive")
     try:
@@ -367,54 +394,109 @@ def characterise(runner, header, netlist):
     except measure.MeasureError as error:
         raise BenchError(str(error)) from None
     path = runner.spice("control", control_deck(header, netlist, loads), ("t_wl_ns", "t_sae_ns"))
-    write = runner.spice("write", write_deck(header, netlist, loads), ("write1_ns", "write0_ns"))
+    write = runner.spice("write", write_deck(header, netlist, loads), ("far_writes_ok",),
+                         ("write1_ns", "write0_ns"))
+
+    values = {"vdd_v": loads["vdd_v"], "t_wl_ns": path["t_wl_ns"], "t_sae_ns": path["t_sae_ns"],
+              "i_read_ua": loads["i_read_ua"], "i_leak_ua": loads["i_leak_ua"], "c_bl_ff": loads["c_bl_ff"],
+              "split_low_mv": SPLIT_LOW_MV}
+    outcomes = {"far_writes_ok": write["far_writes_ok"], "latch_misreads": 0}
+    if write["far_writes_ok"] == 2:
+        present(write, ("write1_ns", "write0_ns"), "write.sp")
+        values["t_write_ns"] = max(write["write1_ns"], write["write0_ns"])
 
     # The working split is the model's own at these parameters, with the 15 opposite cells leaking
     # from precharge release at the clock edge.
     window = path["t_sae_ns"] - path["t_wl_ns"]
     working = measure.split_mv(loads["i_read_ua"], loads["c_bl_ff"], window, 15 * loads["i_leak_ua"],
                                path["t_sae_ns"], loads["vdd_v"])
-    if working <= 0:
-        raise BenchError(f"the bitline split at sense enable comes out {working:.1f} mV")
-    working = min(working, 0.9 * 1000.0 * loads["vdd_v"])
+    values["split_ref_mv"] = min(working, 0.9 * 1000.0 * loads["vdd_v"])
 
     def decisions(split):
         text, lines = sense_deck(header, netlist, loads, split)
-        name = f"sense_{split:.0f}mV"
-        result = runner.spice(name, text + control(lines + sense_timing_lines()),
-                              ("read_ok", "decide1_ns", "decide0_ns", "out1_ns", "out0_ns"))
+        result = runner.spice(f"sense_{split:.0f}mV", text + control(lines + sense_timing_lines()), ("read_ok",),
+                              ("decide1_ns", "decide0_ns", "out1_ns", "out0_ns"))
         if result["read_ok"] != 1:
-            raise BenchError(f"the latch misread a {split:.1f} mV split")
-        return result
+            outcomes["latch_misreads"] += 1
+            return None
+        return present(result, ("decide1_ns", "decide0_ns", "out1_ns", "out0_ns"), f"sense at {split:.1f} mV")
 
     # The decision time grows steeply only near the offset, so the slope is fitted down to a
-    # small split, and the model refuses to read below it rather than extrapolate.
-    if working <= 2 * SPLIT_LOW_MV:
-        raise BenchError(f"the working split {working:.1f} mV leaves no room for the decision fit")
-    high = decisions(working)
-    low = decisions(SPLIT_LOW_MV)
-    t_high = max(high["decide1_ns"], high["decide0_ns"])
-    t_low = max(low["decide1_ns"], low["decide0_ns"])
+    # small split, and the model refuses to read below it rather than extrapolate. A working
+    # split within twice that leaves no fit, which the model_split row reports.
+    if values["split_ref_mv"] > 2 * SPLIT_LOW_MV:
+        high = decisions(values["split_ref_mv"])
+        low = decisions(SPLIT_LOW_MV)
+        if high and low:
+            t_high = max(high["decide1_ns"], high["decide0_ns"])
+            t_low = max(low["decide1_ns"], low["decide0_ns"])
+            values["t_sense_ns"] = t_high
+            values["tau_sense_ns"] = measure.decision_slope(values["split_ref_mv"], t_high, SPLIT_LOW_MV, t_low)
+            values["t_out_ns"] = max(high["out1_ns"], high["out0_ns"])
 
     def correct(split):
         text, lines = sense_deck(header, netlist, loads, split)
         return runner.spice(f"resolve_{split:.2f}mV", text + control(lines), ("read_ok",))["read_ok"] == 1
 
-    resolve = measure.resolve_bisection(correct, 0.0, RESOLVE_TOP_MV, RESOLVE_STEPS)
+    # The search raises only when its top split misreads as well.
+    try:
+        values["v_resolve_mv"] = measure.resolve_bisection(correct, 0.0, RESOLVE_TOP_MV, RESOLVE_STEPS)
+    except measure.MeasureError:
+        outcomes["latch_misreads"] += 1
 
-    return {
-        "vdd_v": loads["vdd_v"], "t_wl_ns": path["t_wl_ns"], "t_sae_ns": path["t_sae_ns"],
-        "i_read_ua": loads["i_read_ua"], "i_leak_ua": loads["i_leak_ua"], "c_bl_ff": loads["c_bl_ff"],
-        "t_sense_ns": t_high, "split_ref_mv": working,
-        "tau_sense_ns": measure.decision_slope(working, t_high, SPLIT_LOW_MV, t_low),
-        "split_low_mv": SPLIT_LOW_MV,
-        "v_resolve_mv": resolve, "t_out_ns": max(high["out1_ns"], high["out0_ns"]),
-        "t_write_ns": max(write["write1_ns"], write["write0_ns"]),
-    }, loads
+    return values, loads, outcomes
+
+
+def present(result, names, deck):
+    """Figures that a deck must have printed once its outcome says the edges took place."""
+    missing = [name for name in names if name not in result]
+    if missing:
+        raise BenchError(f"{deck} printed no " + ", ".join(missing))
+    return result
+
+
+def report(runner, header, netlist, corner):
+    """Run every step and print what the design did. Returns the exit code, 1 only when a tool failed."""
+    started = time.monotonic()
+    try:
+        values, loads, outcomes = characterise(runner, header, netlist)
+        model = {}
+        if all(name in values for name in measure.PARAMETERS):
+            params = runner.folder / "model.params"
+            measure.write_parameters(params, values,
+                                     f"Nunvex model parameters at {corner}, from benches/model_bench.py")
+            model = runner.model(params)
+        reference = runner.spice("read", read_deck(header, netlist, loads), ("transistor_reads_ok",),
+                                 ("transistor_t_wl_ns", "transistor_t_sae_ns", "transistor_split_mv",
+                                  "transistor_access_rise_ns", "transistor_access_fall_ns"))
+        if reference["transistor_reads_ok"] == 2:
+            present(reference, ("transistor_access_rise_ns", "transistor_access_fall_ns"), "read.sp")
+
+        figures = {name: values[name] for name in measure.PARAMETERS if name in values}
+        figures.update(c_wl_ff=loads["c_wl_ff"], c_sae_ff=loads["c_sae_ff"], **outcomes)
+        if model:
+            figures.update(model_failures=model["failures"], split_mv=model["split_mv"])
+        figures.update(reference)
+        if "access_ns" in model:
+            figures["access_ns"] = model["access_ns"]
+        if "transistor_access_fall_ns" in reference:
+            figures["transistor_access_ns"] = max(reference["transistor_access_rise_ns"],
+                                                  reference["transistor_access_fall_ns"])
+            if "access_ns" in model:
+                figures["access_error_pct"] = measure.access_error_pct(model["access_ns"],
+                                                                       figures["transistor_access_ns"])
+    except (BenchError, measure.MeasureError, subprocess.TimeoutExpired, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if name == "access_error_pct" else f"{name} = {value:.6g}")
+    print(f"cpu_s = {runner.cpu_s:.1f}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
+    return 0
 
 
 def main():
-    started = time.monotonic()
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -422,36 +504,11 @@ def main():
     except KeyError as error:
         print(f"error: {error.args[0]} is not set; run this bench through signoff", file=sys.stderr)
         return 1
-    try:
-        for needed in (KITCELLS, SEQUENCER, Path(header), Path(netlist)):
-            if not needed.is_file():
-                raise BenchError(f"{needed} is missing")
-        runner = Runner(folder)
-        values, loads = characterise(runner, header, netlist)
-        params = folder / "model.params"
-        measure.write_parameters(params, values, f"Nunvex model parameters at {corner}, from benches/model_bench.py")
-        model = runner.model(params)
-        reference = runner.spice("read", read_deck(header, netlist, loads),
-                                 ("transistor_t_wl_ns", "transistor_t_sae_ns", "transistor_split_mv",
-                                  "transistor_access_rise_ns", "transistor_access_fall_ns"))
-    except (BenchError, measure.MeasureError, subprocess.TimeoutExpired, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-    transistor = max(reference["transistor_access_rise_ns"], reference["transistor_access_fall_ns"])
-    for name in measure.PARAMETERS:
-        print(f"{name} = {values[name]:.6g}")
-    print(f"c_wl_ff = {loads['c_wl_ff']:.6g}")
-    print(f"c_sae_ff = {loads['c_sae_ff']:.6g}")
-    print(f"split_mv = {model['split_mv']:.6g}")
-    for name, value in reference.items():
-        print(f"{name} = {value:.6g}")
-    print(f"access_ns = {model['access_ns']:.6g}")
-    print(f"transistor_access_ns = {transistor:.6g}")
-    print(f"access_error_pct = {measure.access_error_pct(model['access_ns'], transistor):.4g}")
-    print(f"cpu_s = {runner.cpu_s:.1f}")
-    print(f"wall_s = {time.monotonic() - started:.1f}")
-    return 0
+    for needed in (KITCELLS, SEQUENCER, Path(header), Path(netlist)):
+        if not needed.is_file():
+            print(f"error: {needed} is missing", file=sys.stderr)
+            return 1
+    return report(Runner(folder), header, netlist, corner)
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ import re
 # name = number, as the decks echo them
 _FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_ASSIGNED = re.compile(r"^\s*(\w+)\s*=(.*)$")
 # ngspice lines that mean a run or a measure went wrong
 _FAILURE = re.compile(r"\berror\b|measure .* failed|failed to find|no such vector|not converge|timestep too small"
                       r"|singular matrix|aborted", re.I)
@@ -18,12 +19,14 @@ class MeasureError(RuntimeError):
     pass
 
 
-def figures(log, required):
-    """The echoed figures of a log, each required name exactly once and finite, and no failure line."""
+def figures(log, required, optional=()):
+    """The echoed figures of a log: each required name exactly once, each optional one where it was
+    printed, every one a finite number, and no failure line."""
     bad = [line.strip() for line in log.splitlines() if _FAILURE.search(line)]
     if bad:
         raise MeasureError(f"simulation reported: {bad[0]}")
     found = {}
+    wanted = set(required) | set(optional)
     for line in log.splitlines():
         match = _FIGURE.match(line)
         if match:
@@ -31,13 +34,18 @@ def figures(log, required):
             if name in found:
                 raise MeasureError(f"{name} was printed twice")
             found[name] = value
+            continue
+        garbled = _ASSIGNED.match(line)
+        if garbled and garbled.group(1) in wanted:
+            raise MeasureError(f"no figure for {garbled.group(1)}: it was printed as '{garbled.group(2).strip()}'")
     missing = [name for name in required if name not in found]
     if missing:
         raise MeasureError("no figure for " + ", ".join(missing))
-    for name in required:
+    chosen = list(required) + [name for name in optional if name in found]
+    for name in chosen:
         if not math.isfinite(found[name]):
             raise MeasureError(f"{name} is not a finite number")
-    return {name: found[name] for name in required}
+    return {name: found[name] for name in chosen}
 
 
 def split_mv(i_read_ua, c_bl_ff, window_ns, leak_ua=0.0, leak_window_ns=0.0, vdd_v=None):

@@ -48,6 +48,16 @@ def test_figures_twice_fails():
         measure.figures(LOG + "t_wl_ns = 1.8\n", ("t_wl_ns",))
 
 
+def test_figures_optional_where_printed():
+    assert measure.figures(LOG, ("t_wl_ns",), ("t_sae_ns", "t_out_ns")) == {"t_wl_ns": 1.77451, "t_sae_ns": 2.85064}
+
+
+@pytest.mark.parametrize("line", ["t_out_ns = nan", "t_out_ns = 1e999", "t_out_ns = 0.3 ns"])
+def test_figures_garbled_optional_fails(line):
+    with pytest.raises(measure.MeasureError, match="t_out_ns"):
+        measure.figures(LOG + line + "\n", ("t_wl_ns",), ("t_out_ns",))
+
+
 def test_split_known_answer():
     # 15 uA for 0.85 ns into 25 fF is 510 mV, less 1 uA of leak for 3.3 ns, 132 mV
     assert measure.split_mv(15, 25, 0.85) == pytest.approx(510.0)
@@ -146,6 +156,26 @@ def test_range_point_without_log_fails(tmp_path, monkeypatch):
                         lambda *args, **kwargs: type("Run", (), {"stdout": "", "stderr": ""})())
     with pytest.raises(model_range.measure.MeasureError, match="left no"):
         model_range.run_process("tt", [1.62], [-40.0], 1, tmp_path)
+
+
+RANGE_POINT = {"process": "ss", "vdd": 1.62, "temp": -40.0, "transistor_reads_ok": 2.0, "far_writes_ok": 2.0,
+               "latch_misreads": 0.0, "model_failures": 0.0, "t_wl_ns": 2.242, "t_sae_ns": 3.142, "split_ref_mv": 1458.0,
+               "t_sense_ns": 0.344, "t_out_ns": 0.298, "access_ns": 3.780, "transistor_access_ns": 3.811,
+               "access_error_pct": 0.81}
+
+
+def test_range_record_names_a_point_that_misread(tmp_path):
+    misread = dict(RANGE_POINT, vdd=1.8, transistor_reads_ok=1.0)
+    for name in ("transistor_access_ns", "access_error_pct"):
+        del misread[name]
+    rst, table = tmp_path / "range.rst", tmp_path / "range.csv"
+    model_range.write_rst(rst, [RANGE_POINT, misread], "0123abc")
+    model_range.write_csv(table, [RANGE_POINT, misread])
+    text = rst.read_text()
+    assert "at commit 0123abc" in text and "second" in text
+    assert "At 1 of the 2 points" in text and "ss at 1.8 V and -40 C" in text
+    assert "The slowest point is ss at 1.62 V" in text
+    assert table.read_text().splitlines() == ["process,vdd,temp,access_ns", "ss,1.62,-40,3.7800", "ss,1.8,-40,3.7800"]
 
 
 def test_range_point_folder_matches_signoff_naming(tmp_path):
