@@ -8,12 +8,18 @@ reads its parameters from a text file given as `+params=PATH`.
 
 ## Operation
 
-The word line opens `t_wl_ns` after the clk rise at the far end of the row, and the sense enable
-reaches the amplifiers `t_sae_ns` after it. Both are phase_clk edges that the sequencer gates, at
-1.25 ns and 2.5 ns after clk, so the model applies `t_wl_ns - 1.25` after the sequencer's own
-word-line edge and `t_sae_ns - 2.5` after its sense-enable edge, and the same delays to the closing
-edges. A sequencer that opens a gate in the wrong slot moves the model's word line or sense enable
-with it. The bitline split at sense enable is
+The word line reaches 50% at the far end of the row `t_wl_ns` after the clk rise, and sense enable
+reaches the amplifiers `t_sae_ns` after the clk rise. Both start at phase_clk edges that the
+sequencer passes through its kit clock gates. In a read the word gate passes the phase_clk fall at
+1.25 ns and shuts at the rise at 2.5 ns, and the sense gate passes that same rise, after which a
+set-reset loop holds sense enable until clk falls at 5.0 ns. A write's word line is the access
+window from 1.25 ns to 3.75 ns. Precharge is released on the clk rise and returns on the clk fall,
+but only once sense enable has fallen. The model applies `t_wl_ns - 1.25` after every edge of the
+sequencer's word-line enable, opening and closing, and `t_sae_ns - 2.5` after every edge of its
+sense enable, so a sequencer that opens a gate in the wrong slot moves the model's word line or
+sense enable with it. Note that the far word line of a read is still open when sense enable
+arrives (it closes `t_wl_ns - 1.25` after 2.5 ns), so the split below grows over the whole window
+from `t_wl_ns` to `t_sae_ns`. The bitline split at sense enable is
 
     split = (i_read (t_sae - t_wl) - n i_leak (t_sae - t_release)) / c_bl
 
