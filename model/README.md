@@ -81,6 +81,28 @@ then falls, and each access is the later of the two. The bench prints every para
 `access_ns` (model), `transistor_access_ns` and `access_error_pct`, which the specification's
 model_agreement row holds to 10%.
 
+Every read and write that the bench makes is judged by its level, and a wrong one is a figure, not
+a stopped bench. The model and the transistor read are judged as the march judges the macro, by
+dout 9.5 ns after each clk rise. The table gives these outcome figures and the project's own rows
+that hold them at every corner.
+
+| figure | what it counts | row | limit |
+|---|---|---|---|
+| model_failures | words that model_tb read wrong, of 3 | model_reads | 0 |
+| transistor_reads_ok | reads of the transistor read with dout7 at the right level, of 2 | transistor_reads | 2 |
+| far_writes_ok | writes of the far cell (1, then 0) found at the written level after the pulse, of 2 | model_far_writes | 2 |
+| latch_misreads | latch reads of the characterisation that came out wrong at the working split, at 20 mV and at 40 mV, the top of the offset search | model_latch_reads | 0 |
+| split_ref_mv | the working split, which must leave room for the decision fit down to 20 mV | model_split | at least 40 mV |
+
+A block that misreads or fails to write leaves out the parameters that it would have given (a
+latch misread leaves out t_sense_ns, tau_sense_ns and t_out_ns, for example), and the model is run
+only on a complete set. The decks measure an edge only where it took place, so a read that failed
+leaves no failed measure in the log, and the access figures are printed only where both reads of
+their run came out right. The bench exits non-zero only when a tool fails: ngspice or Icarus exits
+non-zero, a log holds an error line (a singular matrix or a timestep too small, for example), the
+model run ends without `$finish`, a file is missing or a figure cannot be read.
+`tests/test_model_bench.py` drives the bench's reporting on the logs in `tests/cases/model_bench/`.
+
 The transistor read is cut down to one bit: the sequencer (kit cells as transistors, from
 `build/sequencer.spice` and `build/kitcells.spice`), both predecoders, the seven word-line drivers
 on the far row's predecode lines, columns 14 and 15 and the sense amplifier as Magic extracts
@@ -97,20 +119,35 @@ write data) carry the sequencer bench's estimated loads.
 | fs | 2.022 | 2.953 | 0.266 | 0.241 | 0.233 | 3.457 | 3.511 | 1.54 |
 | sf | 2.029 | 2.972 | 0.215 | 0.240 | 0.187 | 3.424 | 3.458 | 0.98 |
 
-Each row is the model bench of the CI run of commit b83eec8 at that corner (extracted column and
-sense amplifier, schematic decoder and output latch, the routed sequencer with its wires). Each
-took 66 to 81 CPU seconds. The project's own rows hold t_wl, t_sae, t_sense, t_out and t_write to
-the budgets above at ss, where t_sense has 6 ps to spare. The transistor read's access is 38 to
-104 ps above the read bench's, which reads the whole macro and simulates the kit's own cell
-netlists where this bench uses `build/kitcells.spice`.
+Each row is one run of `signoff sim signoff/nunvex.toml model --corner tt,ss,ff,fs,sf -j 2` at
+commit 64472c1 (extracted column and sense amplifier, schematic decoder and output latch, the
+routed sequencer with its wires). Every outcome figure was met at every corner. The figures equal
+those of the model bench in the CI run of commit b83eec8 to the digits shown, because the bench
+measures in the same way and only its reporting changed. The transistor read now runs 5 ns longer,
+to judge the second read's level, and each run took 93 to 111 CPU seconds on a shared machine
+against 66 to 81 in CI. The project's own rows hold t_wl, t_sae, t_sense, t_out and t_write to the
+budgets above at ss, where t_sense has 6 ps to spare. The transistor read's access is 38 to 104 ps
+above the read bench's, which reads the whole macro and simulates the kit's own cell netlists where
+this bench uses `build/kitcells.spice`.
 
 ## Limits
 
-The split grows linearly from the word line's 50% point, which holds while the word line rises
-fast. Under the planted fault `tests/faults/wordline_pullup_minimum.patch` (a minimum-width
-word-line pull-up) the word line reaches 50% 0.75 ns later at ss, the model's split is 675 mV and
-the transistors' 66 mV. Access still agrees within 1%, because the latch decides in about the same
-time at either split, but the model's split must not be read as a margin for a slow word line.
+The split grows linearly from the word line's 50% point, and the cell current is the one with the
+word line fully on. Both hold while the word line rises fast and reaches vdd before sense enable.
+Under the planted fault `tests/faults/wordline_pullup_minimum.patch` (a minimum-width word-line
+pull-up) they do not. At ss the word line reaches 50% at 2.968 ns, 0.73 ns later than without the
+fault and only 0.17 ns before sense enable (3.134 ns). In the transistor read it peaks at 1.28 V,
+because the word gate shuts at 2.5 ns before the weak pull-up has finished, and the split at sense
+enable is 20 mV. dout7 stays low through the far cell's read, so only the partner's 0 is right. The
+model computes a split of 417 mV from the same t_wl and reads all three words right with an access
+of 3.780 ns. The bench prints t_wl_ns 2.968 against the 2.45 ns of model_word_line and
+transistor_reads_ok 1 against the 2 of transistor_reads, and model_agreement gets no value, because
+the transistor read has no access. Every other parameter stays within its row (t_sense_ns 0.348 ns,
+t_write_ns 0.688 ns). Note that the model's split must not be read as a margin for a slow word line.
+These figures come from `signoff sim signoff/nunvex.toml model --corner ss` on a copy of commit
+64472c1 with the patch applied (extracted column and sense amplifier, schematic decoder and
+word-line driver).
+
 `v_resolve_mv` is the extracted latch's systematic offset only. The offset from mismatch is
 judged in `signoff/sense_amp.toml`. The word line, sense enable and both reads run at the read
 bench's 100 ps step, so they carry its numerical error (`doc/access_convergence.rst`), the same in
