@@ -7,6 +7,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+# Logs of the bench's runs at ss under the word-line pull-up fault, with read_right.log from tt
+# without it, each cut short in its operating point
 CASES = ROOT / "tests" / "cases" / "model_bench"
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
 model_bench = importlib.util.module_from_spec(spec)
