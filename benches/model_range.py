@@ -81,7 +81,7 @@ def write_rst(path, rows, run):
              "sequencer as kit-cell transistors with the router's wire capacitance. The access is the model's,",
              "from clk to dout at 50%, the worse of a rising and a falling read of the far cell. The transistor",
              "read of the same bit beside it is the bench's own reference. The record was made by",
-             f"``{COMMAND}`` at commit {run}, which writes ``doc/model_range.csv`` too.", ""]
+             f"``{COMMAND}`` at commit {run}, and the same run wrote ``doc/model_range.csv``.", ""]
     if good:
         worst = max(good, key=lambda row: row["access_ns"])
         error = max(good, key=lambda row: row["access_error_pct"])
