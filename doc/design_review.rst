@@ -617,3 +617,47 @@ while the logic bench was extended for the hazards above.
      - The write window's close is timed against the clk fall (N5), and precharge returns only
        after the clk fall, through pre_driver.
      - flow bench; write bench at every corner
+
+Review of the second sequencer's landing
+----------------------------------------
+
+The landing of the second sequencer was rerun from a clean clone by a reader who also read a read
+and a write at ss and ff as waveforms and profiled a read deck and the march with ngspice's
+``rusage all``. The reads and writes did what the plan says. V1 and V2 are its findings on the
+specification's check. V3 to V5 concern the read path at ss, the input timing and the
+replica-timed mode, and are taken up with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The planted fault that draws the word-line pull-up at minimum width. The model bench
+       measured t_wl 2.968 ns at ss and then exited 1, because its cut-down transistor read no
+       longer read the far cell, so model_word_line got no value and the fault counted as not
+       caught.
+     - one of the specification's faults not caught
+     - The model bench prints every parameter and the outcome of each read and write as a
+       figure with a row of its own (model_reads, transistor_reads, model_far_writes,
+       model_latch_reads, model_split), and exits non-zero only when ngspice or Icarus fails or
+       a file is missing. Under the fault it now prints t_wl 2.968 ns and one transistor read
+       of two right.
+     - signoff's fault run of wordline_pullup_minimum (caught by model_word_line);
+       tests/test_model_bench.py on a misread read and on simulator failures
+   * - V2
+     - CI's cost. The reader's profile put 184 s of a read deck into subcircuit expansion, but
+       that run lacked signoff's own ``.spiceinit``, which already sets ngbehavior=hsa, so CI
+       paid about 25 s there. What CI pays is the hs mode's slower device load, an operating
+       point of 100 to 200 s a deck, and the march's 1,301 ns of transient at 5 to 6 Newton
+       iterations a point.
+     - CI at 64 minutes against its 30-minute aim on this machine
+     - Device bypass in the march, read and write decks (not in the power and split decks,
+       whose leakage it holds stale), signoff's hsa kept because the default mode picks other
+       bins at exact W/L edges, and the tests and the three configurations run side by side.
+     - doc/cpu_ledger.rst, each lever side by side with its figures; CI's printed wall and CPU
+       time beside the run before
