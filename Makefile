@@ -79,7 +79,7 @@ check: all same-netlists
 yield: all
 	python3 -m yieldest.long --out doc/yield_results.rst
 
-# model bench at every point of the supply and temperature range, 27 runs of about 45 CPU s each
+# model bench at every point of the supply and temperature range, 27 runs of about 100 CPU s each
 model-range: all
 	python3 benches/model_range.py --workers 3
 

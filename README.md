@@ -100,11 +100,12 @@ bitline restore (67 uA) and the line drivers that every access swings (71 uA) ar
 and the lever left is a divided word line, which needs its own design review.
 `doc/power_breakdown.rst` has the split. The first sequencer, routed the same way, drew 293.8 uA.
 
-Two of the three planted faults of `signoff/nunvex.toml` are caught (swapped_cell_widths by
-read_snm, early_sense_enable by the logic bench). Under the third, wordline_pullup_minimum, the
-model bench measures the slower word line (2.968 ns against the 2.45 ns row at ss) but its
-cut-down transistor read no longer reads at all, so the row gives no value, and the fault is a
-listed miss in `signoff/pending`.
+All three planted faults of `signoff/nunvex.toml` are caught: swapped_cell_widths by read_snm,
+early_sense_enable by the logic bench, and wordline_pullup_minimum by model_word_line, where the
+model bench measures the slower word line at 2.968 ns against the 2.45 ns row at ss. Under that
+fault the bench's cut-down transistor read gets one read of two right (the far word line peaks at
+1.28 V), and the bench prints that as transistor_reads_ok, a figure with a row of its own, rather
+than stopping (`doc/failures/model_bench_misread_exit.rst`).
 
 The cell's crossings of the supply and temperature ranges, and the read, write and split benches
 at the same crossings on the extracted core, met every row with the first sequencer
@@ -118,9 +119,13 @@ inside the `model` bench (`signoff sim signoff/nunvex.toml model --corner C`) an
 transistor read within 1.6% at every corner. That transistor read is cut down to one bit:
 the sequencer, both predecoders, the far row's word-line drivers, the two extracted columns of bit
 7, the extracted sense amplifier and one output latch, with the other columns and amplifiers on
-the far word line and sense enable as their measured loads (`model/README.md`). `make
-model-range` and its record `doc/model_range.rst` are from the first sequencer and have not been
-rerun. `doc/datasheet.rst` gathers every figure.
+the far word line and sense enable as their measured loads (`model/README.md`). The bench also
+prints the outcome of each of its reads, writes and latch decisions as a count, held by rows of
+the project's own at every corner. `make model-range` (`doc/model_range.rst`, the model bench at
+27 points of process, supply and temperature with the routed second sequencer, at commit
+484d87e) finds the slowest point at ss, 1.62 V and -40 C with 3.780 ns from the model against
+3.811 ns on transistors, and the model within 1.46% of the transistors at every point.
+`doc/datasheet.rst` gathers every figure.
 
 The macro-level decks name the column's inner nets as signoff names them in the extraction
 (`xr0_q` for `xr0.q`), so `signoff sim ... --schematic` no longer runs them.
@@ -155,8 +160,8 @@ has changed), writes the transistor netlist of the routed result with its wire c
 | command | what it does |
 |---|---|
 | `make macro` | the main job: set-up, then the whole macro's 128-cycle march at tt (about 25 minutes on one core) |
-| `make check` | set-up, the tests (pytest), `signoff run` on every configuration in `signoff/`, then the open items |
-| `make model-range` | the model bench at 27 points of process, supply and temperature, written to `doc/model_range.rst` and `doc/model_range.csv` (about 22 CPU minutes) |
+| `make check` | set-up, then the tests (pytest) and `signoff run` on every configuration in `signoff/` side by side, then the open items |
+| `make model-range` | the model bench at 27 points of process, supply and temperature, written to `doc/model_range.rst` and `doc/model_range.csv` (about 46 CPU minutes) |
 | `make flow` | the sequencer through OpenROAD-flow-scripts in `build/flow`, with its slack and violations |
 | `make power-breakdown` | the power bench at tt with a 0 V source in each block's supply feed, as signoff runs it and with the kit cells' junctions, written to `doc/power_breakdown.rst` (about 35 CPU minutes; not in CI) |
 | `make plots` | the datasheet's plots in `doc/`, from a snm run at five corners, one read at ss and the yield run's sample files |
