@@ -95,11 +95,11 @@ gives the size of its error.
 Extracted core
 --------------
 
-The same comparison was repeated once the column and the sense amplifier were drawn, on the
-read deck as it is now (five cycles after reset in place of eight, with the same three
-measured reads). The CI-setting figures come from ``signoff sim signoff/nunvex.toml read
---corner CORNER``, and the converged ones from plain ngspice on a copy of the deck that signoff
-wrote, with ``tran 100p 81.0n 0 20p`` and ``.options reltol=1e-4``.
+The same comparison was repeated once the column and the sense amplifier were drawn, with the
+first sequencer synthesised, on the read deck of that time (five cycles after reset in place of
+eight, with the same three measured reads). The CI-setting figures come from ``signoff sim
+signoff/nunvex.toml read --corner CORNER``, and the converged ones from plain ngspice on a copy
+of the deck that signoff wrote, with ``tran 100p 81.0n 0 20p`` and ``.options reltol=1e-4``.
 
 .. list-table::
    :header-rows: 1
@@ -146,3 +146,131 @@ row keeps at least 0.82 ns at every corner. The stretch goal of 3.5 ns is now mi
 both settings, by 177 ps in CI and by 104 ps converged, because the extracted sense amplifier
 decides about 0.12 ns later than its schematic. The worst read is again the 1 read after
 writing 0. The converged runs took 320 to 360 CPU seconds each.
+
+Routed second sequencer
+-----------------------
+
+The comparison was made again at commit 1978c42, once every bench simulated the routed second
+sequencer (its kit cells with the router's wire capacitance), with the column and the sense
+amplifier extracted. The CI setting is ``signoff sim signoff/nunvex.toml read --corner CORNER
+--out DIR``. The converged run is plain ngspice on a copy of ``spec/read/CORNER/run.sp`` and
+``cells.spice`` from that folder, with signoff's ``spice/.spiceinit`` beside them, the ``tran``
+line changed to ``tran 100p 81.0n 0 20p`` and ``.options reltol=1e-4`` added before ``.control``.
+All five corners were run. The CPU seconds are from ``/usr/bin/time`` on a machine shared with
+other runs, and signoff's figure includes about 6 s of extraction ahead of the simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CI setting (ns)
+     - converged (ns)
+     - CI less converged (ps)
+     - margin to 4.5 ns, CI / converged (ns)
+     - margin to 3.5 ns, CI / converged (ps)
+     - CPU s, CI / converged
+   * - tt
+     - 3.270
+     - 3.225
+     - 45
+     - 1.230 / 1.275
+     - 230 / 275
+     - 453 / 839
+   * - ss
+     - 3.707
+     - 3.686
+     - 21
+     - 0.793 / 0.814
+     - -207 / -186
+     - 432 / 716
+   * - ff
+     - 3.111
+     - 3.078
+     - 33
+     - 1.389 / 1.422
+     - 389 / 422
+     - 312 / 633
+   * - fs
+     - 3.451
+     - 3.398
+     - 53
+     - 1.049 / 1.102
+     - 49 / 102
+     - 450 / 630
+   * - sf
+     - 3.403
+     - 3.357
+     - 46
+     - 1.097 / 1.143
+     - 97 / 143
+     - 290 / 578
+
+The three reads of each run are below. The 1 read after writing 0 is again the slowest at every
+corner in both settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - setting
+     - 0 after writing 1 (ns)
+     - 1 after writing 0 (ns)
+     - pair partner (ns)
+   * - tt
+     - CI
+     - 3.219
+     - 3.270
+     - 3.219
+   * - tt
+     - converged
+     - 3.198
+     - 3.225
+     - 3.198
+   * - ss
+     - CI
+     - 3.673
+     - 3.707
+     - 3.673
+   * - ss
+     - converged
+     - 3.647
+     - 3.686
+     - 3.647
+   * - ff
+     - CI
+     - 3.074
+     - 3.111
+     - 3.078
+   * - ff
+     - converged
+     - 3.055
+     - 3.078
+     - 3.055
+   * - fs
+     - CI
+     - 3.396
+     - 3.451
+     - 3.396
+   * - fs
+     - converged
+     - 3.365
+     - 3.398
+     - 3.365
+   * - sf
+     - CI
+     - 3.360
+     - 3.403
+     - 3.359
+   * - sf
+     - converged
+     - 3.322
+     - 3.357
+     - 3.321
+
+The CI setting is slow by 21 to 53 ps, so it still errs on the safe side. At ss the error is
+21 ps, against 73 ps with the first sequencer. The 4.5 ns row keeps at least 0.79 ns in CI and
+0.81 ns converged, both at ss. The 3.5 ns stretch goal is missed at ss in both settings, by
+207 ps in CI and by 186 ps converged, so the miss is not numerical. fs meets it by 49 ps in CI
+and by 102 ps converged. The CI figures agree with those of the CI run of commit b83eec8 (3.27,
+3.71, 3.11, 3.45 and 3.40 ns at tt, ss, ff, fs and sf). The converged runs took 578 to 839 CPU
+seconds each, 1.4 to 2.0 times the CI setting, so CI keeps its setting.
