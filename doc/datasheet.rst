@@ -116,15 +116,16 @@ run's ``cells.spice`` are the extracted netlists.
      - ``make power-breakdown`` at commit a71968b (``doc/power_breakdown.rst``)
    * - crossings
      - ``signoff sim signoff/nunvex.toml BENCH --corner CORNER --at AT``, once at each crossing of
-       the supply and temperature ranges (``doc/crossings.rst``)
+       the supply and temperature ranges, at commit 1978c42 (``doc/crossings.rst``)
    * - converged
-     - the read deck by plain ngspice with a 20 ps step and reltol 1e-4 (``doc/access_convergence.rst``)
+     - the read deck that ``signoff sim signoff/nunvex.toml read --corner C`` wrote, by plain ngspice
+       with a 20 ps step and reltol 1e-4, at commit 1978c42 (``doc/access_convergence.rst``)
    * - yield
      - ``make yield`` (``python3 -m yieldest.long``, 3,000 samples a region), recorded in
        ``doc/yield_results.rst``
    * - plots
-     - ``make plots`` (``scripts/plots.py``), which runs the snm bench at the five corners and one
-       read at ss with its waveforms written out
+     - ``make plots`` (``scripts/plots.py``) at commit 1978c42, which runs the snm bench at the five
+       corners and one read at ss with its waveforms written out
    * - model bench
      - ``signoff sim signoff/nunvex.toml model --corner C`` at each corner, and ``make
        model-range`` over supply and temperature (``doc/model_range.rst``)
@@ -179,8 +180,10 @@ figure, timed from the word line, does not see. Sense enable is held by a set-re
 sense gate's pulse to the clk fall, and precharge cannot start before it has fallen, because the
 precharge gate takes sae as an input. The read bench measures the time from sense enable falling
 at bit 7's amplifier to precharge starting at column 15 at every corner (a row of the project's
-own). The plot below is a read at ss with the first sequencer (commit 33a0457), whose edges
-differ from these by tens of picoseconds. It has not been redrawn with the second.
+own). The plot below is the slowest read of the read bench at ss (a 1 after writing 0), from the
+plots run at commit 1978c42 with the routed second sequencer and the extracted column and sense
+amplifier. The far word line reaches 50% 2.18 ns after clk and sense enable 3.04 ns after it,
+the bitlines are 1577 mV apart when sense enable rises, and dout crosses 50% at 3.71 ns.
 
 .. image:: read_ss.png
    :width: 600px
@@ -190,8 +193,7 @@ Specification
 
 Each row gives the smallest and largest value over the five corners, with the place where each
 occurs, and the typical value at tt, 1.8 V, 27 C. Rows marked crossings also cover the seven
-crossings of the supply and temperature ranges, which were run with the first sequencer and have
-not been rerun with the second. The corners are tt
+crossings of the supply and temperature ranges. The corners are tt
 (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), fs (1.62 V, -40 C) and sf (1.62 V,
 125 C). In this kit fs has the slow nfet and the fast pfet.
 
@@ -220,19 +222,19 @@ not been rerun with the second. The corners are tt
      - 3.707 (ss)
      - CI
      - extracted core
-   * - read access, converged, first sequencer (ns)
+   * - read access, converged (ns)
      - at most 4.5
-     - 3.046 (ff)
-     - 3.187
-     - 3.604 (ss)
+     - 3.078 (ff)
+     - 3.225
+     - 3.686 (ss)
      - converged
      - extracted core
    * - read access, stretch (ns)
      - at most 3.5
      -
      -
-     - missed at ss (3.707)
-     - CI
+     - missed at ss (3.707), at ss, 1.62 V, 125 C (3.635) and at sf, 1.62 V, -40 C (3.588)
+     - CI, crossings
      - extracted core
    * - write, word line at 50% to cell crossing (ns)
      - at most 1.2
@@ -348,11 +350,12 @@ not been rerun with the second. The corners are tt
      - extracted column
 
 The read access figure is the slowest bit of three reads of the far column. CI's setting was
-slow by 24 to 81 ps against the converged runs with the first sequencer, so it errs on the safe
-side. With the first sequencer the write time was longest at fs, 125 C (0.240 ns), one of the
-crossings, and met the row by 0.96 ns. The smallest split comes from the first read after a long idle, which starts
-from floating data lines (``doc/failures/data_line_droop.rst``). The later reads at that crossing
-give 1595 mV. No crossing misses a row.
+slow by 21 to 53 ps against the converged runs, so it errs on the safe side. The write time is
+longest at fs, 125 C (0.199 ns), one of the crossings, and meets the row by 1.00 ns. The
+smallest split comes from the first read after a long idle, which starts from floating data
+lines (``doc/failures/data_line_droop.rst``). The later reads at that crossing give 1588 and
+1595 mV. No crossing misses a row, and two of them miss the stretch goal (the stretch row
+above).
 
 .. image:: read_butterfly.png
    :width: 400px
@@ -402,7 +405,7 @@ its cell is silent, the table says so.
      - no figure given
      - NOR of two predecode lines, then an inverter pair with a 4.0 um pfet and a 2.0 um nfet
        at the output, driving 32 access gates and about 23 fF of wire across 16 columns. At ss
-       the far column's word line reaches 50% 2.00 ns after clk, 0.75 ns after the phase_clk
+       the far column's word line reaches 50% 2.18 ns after clk, 0.98 ns after the phase_clk
        fall that opens it (plots run, extracted core)
      - a read's word-line pulse is phase_clk itself, passed by a kit clock gate whose enable is
        latched while the gate is blocked, so no flip-flop delay sits in the access path
