@@ -111,7 +111,7 @@ build/plots/read_waves.sp: benches/read.sp scripts/plots.py
 	python3 scripts/plots.py deck --out $@.new
 	cmp -s $@.new $@ && rm $@.new || mv $@.new $@
 
-# one read run at ss, about 160 CPU s
+# one read run at ss, about 480 CPU s
 $(READ_WAVES): build/plots/read_waves.sp scripts/plots.toml $(wildcard cells/*.spice) $(LAYOUTS) build/sequencer.spice
 	signoff sim scripts/plots.toml read_waves --corner ss --out build/plots/read
 

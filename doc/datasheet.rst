@@ -728,18 +728,19 @@ t_write at most 0.9 ns. The sense decision is the tight one, 0.344 ns. The model
 end of its decision fit, as unknown rather than extrapolate. A word-line driver drawn
 with a minimum-width pull-up (the planted fault ``tests/faults/wordline_pullup_minimum.patch``)
 moved t_wl at ss from 2.046 to 2.794 ns with the first sequencer, which its row caught. With the
-second it moves t_wl to 2.968 ns, but the cut-down transistor read no longer reads at all, so the
-bench stops and the row gives no value, and the fault is a listed miss (Open items).
+second it moves t_wl to 2.968 ns, which model_word_line catches. The cut-down transistor read then
+gets only one read of two right, which the bench prints as transistor_reads_ok, a figure with a
+row of its own, so the bench reports the misread and carries on.
 
 .. image:: read_access_range.png
    :width: 500px
 
 The plot gives the model's read access over the supply and temperature range at the tt, ss and ff
-process corners with the first sequencer (``make model-range``, 27 points, ``doc/model_range.rst``,
-not yet rerun with the second). Every point
-characterises the blocks afresh and reads with transistors beside the model. The slowest point is
-ss at 1.62 V and -40 C, 3.701 ns from the model and 3.706 ns from the transistors, and the largest
-difference is 1.25% (ff, 1.62 V, 125 C).
+process corners with the routed second sequencer (``make model-range`` at commit 484d87e, 27
+points, ``doc/model_range.rst``). Every point characterises the blocks afresh and reads with
+transistors beside the model. The slowest point is ss at 1.62 V and -40 C, 3.780 ns from the model
+and 3.811 ns from the transistors, the largest difference is 1.46% (ss, 1.8 V, -40 C), and every
+read, write and latch decision of the bench came out right at all 27 points.
 
 Open items
 ----------
@@ -760,9 +761,6 @@ These are the rows of ``signoff/pending``. No release is cut while any of them s
    * - kit_cell_junctions
      - a tool row. signoff simulates the kit's standard cells without junction areas
        (``doc/failures/kit_cell_junctions_dropped.rst``)
-   * - nunvex:faults:wordline_pullup_minimum
-     - a listed miss. Under the planted fault the model bench measures t_wl 2.968 ns at ss against
-       the 2.45 ns row, but its cut-down transistor read no longer reads, so the row gives no value
 
 The supply rows have one lever left, a divided word line that opens only the selected half of
 each row and takes the half-selected columns' restore (about 22 uA) out of the supply current.
