@@ -66,8 +66,9 @@ The figure in parentheses is the first sequencer's, synthesised, from the CI run
 | violations after detailed routing (flow_route_violations) | 0 | 0 | | | | |
 
 Read access is the worst of three reads of the far column (a 0 after writing 1, a 1 after writing
-0, and the pair partner). CI's setting was slow by 24 to 81 ps against a converged run with the
-first sequencer (`doc/access_convergence.rst`). The 4.5 ns row keeps at least 0.79 ns at every corner. The
+0, and the pair partner). CI's setting is slow by 21 to 53 ps against a converged run (20 ps
+steps, reltol 1e-4) with the routed second sequencer at commit 1978c42, 3.686 ns converged at ss
+(`doc/access_convergence.rst`), so the stretch miss at ss is not numerical. The 4.5 ns row keeps at least 0.79 ns at every corner. The
 3.5 ns stretch goal is missed at ss on the extracted core, because the drawn sense amplifier
 decides about 0.12 ns later than its schematic (`doc/layout.rst`). Sense enable falls before
 precharge starts at every corner, by 0.070 ns at ff and more elsewhere, because the precharge
@@ -108,8 +109,12 @@ fault the bench's cut-down transistor read gets one read of two right (the far w
 than stopping (`doc/failures/model_bench_misread_exit.rst`).
 
 The cell's crossings of the supply and temperature ranges, and the read, write and split benches
-at the same crossings on the extracted core, met every row with the first sequencer
-(`doc/crossings.rst`). They have not been rerun with the second. The long yield run (`make
+at the same crossings on the extracted core, meet every row with the routed second sequencer
+(commit 1978c42, `doc/crossings.rst`). The slowest crossing read is 3.635 ns at ss, 1.62 V and
+125 C, and the stretch goal is also missed at sf, 1.62 V and -40 C (3.588 ns). `make plots` was
+rerun at the same commit: the read at ss (`doc/read_ss.png`) is redrawn, and the butterflies came
+out identical. The yield plot is drawn from the long yield run's samples of the cell alone, which
+no sequencer touches, so it stays. The long yield run (`make
 yield`, 3,000 samples a region) gives a write-failure probability of 1.7e-22 at ss and a
 read-SNM failure probability of 2.7e-47 at ff, with relative errors of 0.046 and 0.056
 (`doc/yield_results.rst`).
