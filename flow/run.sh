@@ -10,7 +10,9 @@ work=$root/build/flow
 rm -rf "$work"
 mkdir -p "$work"
 
-# Stock flow, two cores, fixed seed
+# Stock flow, two cores, fixed seed. A caller's make -j (make check runs the configurations side by
+# side) would reach the flow's own make through MAKEFLAGS and race its rules, so it gets none.
+unset MAKEFLAGS MFLAGS GNUMAKEFLAGS MAKELEVEL
 cd "$work"
 status=0
 TMPDIR=/tmp NUNVEX_ROOT=$root make -f "$FLOW_HOME/Makefile" \
