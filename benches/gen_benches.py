@@ -130,10 +130,10 @@ def read_checks(cycles, hold_after=True):
 
 
 # Device bypass reuses a transistor's last evaluation while its terminal voltages stay inside the
-# Newton tolerances. Most of the array sits still in any cycle, so the timing decks and the march
-# take it, which cuts their device load by about a quarter and moves access and write times by
-# under 0.1 ps. It also holds slowly drifting leakage stale, so the power deck keeps every
-# evaluation (bypass moved its supply by 0.48 uA). doc/cpu_ledger.rst has the runs.
+# Newton tolerances. Most of the array sits still in any cycle, so the march and the write deck
+# take it, which cuts their device load by about a quarter and moves write times by under 0.1 ps.
+# The read deck keeps every evaluation, because bypass moved one read at ff by 8 ps, and so does
+# the power deck, whose leakage bypass holds stale (0.48 uA). doc/cpu_ledger.rst has the runs.
 BYPASS = "bypass=1"
 
 
@@ -255,7 +255,7 @@ def read_deck():
                  f"tran 100p {stop:.1f}n"] + access_checks(READ_MEASURED) + precharge_order_checks(reads)
         return "\n".join(lines) + "\n" + read_checks(cycles, hold_after=False)
     return deck("Nunvex read access at the far column, after opposite data and after the pair partner",
-                cycles, control, initial={far: 0xFF, other: 0x00}, options=BYPASS, extra=threshold_probes())
+                cycles, control, initial={far: 0xFF, other: 0x00}, extra=threshold_probes())
 
 
 def write_deck():
