@@ -1,5 +1,5 @@
-Device bypass moved the supply current and the split
-====================================================
+Device bypass moved the supply current, the split and one read
+==============================================================
 
 ngspice's device bypass reuses a transistor's last evaluation while its terminal voltages stay
 inside the Newton tolerances. On the read and write decks it cut the device load by about a
@@ -27,5 +27,11 @@ Both figures rest on slow leakage: the 15 unaccessed cells that pull the split d
 and the array's leakage over the 200 ns average of the power bench. A leaking node moves by
 less than the tolerance between two time points, so bypass keeps its transistors' currents stale
 for many steps and the drift comes out wrong by a few hundred nanoamps. The power and split decks
-therefore keep every evaluation, and only the march, read and write decks, whose figures are
-edges, take the bypass.
+therefore keep every evaluation.
+
+The first CI run with bypass in the march, read and write decks (commit 45e3f8a) then moved the
+first measured read at ff from 3.07372 to 3.08204 ns, 8.3 ps, against the 5 ps that a lever may
+move an access figure. The other 14 reads moved by 2 ps at most and the worst read at ff by
+0.13 ps, but the read deck keeps every evaluation too. Only the march and the write deck take the
+bypass, whose figures (words read back, the write's cell crossing) it moved by under 0.1 ps and
+13 nV.
