@@ -656,8 +656,9 @@ replica-timed mode, and are taken up with that work.
        point of 100 to 200 s a deck, and the march's 1,301 ns of transient at 5 to 6 Newton
        iterations a point.
      - CI at 64 minutes against its 30-minute aim on this machine
-     - Device bypass in the march, read and write decks (not in the power and split decks,
-       whose leakage it holds stale), signoff's hsa kept because the default mode picks other
-       bins at exact W/L edges, and the tests and the three configurations run side by side.
+     - Device bypass in the march and the write deck (not in the power and split decks, whose
+       leakage it holds stale, nor in the read deck, where it moved one read at ff by 8 ps),
+       signoff's hsa kept because the default mode picks other bins at exact W/L edges, and the
+       tests and the three configurations run side by side.
      - doc/cpu_ledger.rst, each lever side by side with its figures; CI's printed wall and CPU
        time beside the run before
