@@ -36,7 +36,7 @@ thresholds, not by extrapolation.
 ## Results
 
 Every transistor figure below comes from the `signoff run` of each configuration inside `make
-check`, in the CI run of commit b83eec8 on a clean clone. Every transistor bench simulates the
+check`, in the CI run of commit b23628b on a clean clone. Every transistor bench simulates the
 column and the sense amplifier as Magic extracts them (capacitance only, `doc/layout.rst`), the
 decoder, word-line drivers and output latches as transistor schematics, and the sequencer as the
 kit cells of its routed netlist with the router's wire capacitance (`doc/routed_sequencer.rst`).
@@ -58,6 +58,8 @@ The figure in parentheses is the first sequencer's, synthesised, from the CI run
 | sense amplifier offset sigma, own row of `signoff/sense_amp.toml` | at most 20 mV | 8.5 (40 samples) | 9.4 (20 samples) | 9.8 (20 samples) | | |
 | far cell's write time in the column alone, own row of `signoff/column.toml` | at most 1.2 ns | 0.247 | 0.364 | 0.219 | | |
 | model read access against the transistors (model_agreement), model | at most 10% | 1.03 | 0.81 | 0.68 | 1.54 | 0.98 |
+| model bench outcomes, own rows: model words wrong, transistor reads right, far writes right, latch misreads (model_reads, transistor_reads, model_far_writes, model_latch_reads) | at most 0, at least 2, at least 2, at most 0 | 0, 2, 2, 0 | 0, 2, 2, 0 | 0, 2, 2, 0 | 0, 2, 2, 0 | 0, 2, 2, 0 |
+| model's own split at sense enable, own row (model_split) | at least 40 mV | 1620 | 1458 | 1782 | 1458 | 1458 |
 | model parameters at ss, own rows: t_wl, t_sae, t_sense, t_out, t_write (ns) | 2.45, 3.3, 0.35, 0.45, 0.9 | | 2.242, 3.142, 0.344, 0.298, 0.277 | | | |
 | failed checks of the logic bench (logic_bench) | 0 | 0 (no corner) | | | | |
 | outputs unknown after reset in Icarus (logic_reset) | 0 | 0 (no corner) | | | | |
