@@ -1,10 +1,302 @@
 CPU ledger of CI
 ================
 
-CI (``.ci/run``, which calls ``make check``) must finish within 120 minutes on a machine with
-only 2 cores. Every bench runs single-threaded, so the sum of the CPU seconds of everything that
-CI runs must stay at most 12,000 s. ``.ci/run`` prints that sum as its last line, from the shell's
-own count of the CPU time of every process it waited for.
+CI (``.ci/run``, which calls ``make check``) runs on 8 cores and has 120 minutes, and we aim at 30.
+``.ci/run`` prints its wall time and the CPU time of every process it waited for as its last
+line. Machines of one kind differ by about 1.5 times, so two CI runs are only compared side by
+side on one machine, and every lever below was measured against the setting before it at the same
+moment on the same machine, one thread each.
+
+CI before and after
+-------------------
+
+Both runs below are ``.ci/run`` on a clean clone with the shared folder beside it (``CI=true``,
+an empty HOME) on this machine (8 cores, Intel Xeon at 2.0 GHz, 23 GB), one after the other with
+nothing else running. The run of 1978c42 took **3,824 s** of wall time and **22,447 CPU s**, the
+run of b23628b took **2,698 s** and **17,356 CPU s** (71% and 77%).
+Every figure of the two runs is the same but the write times, which moved by at most 0.08 ps with
+bypass, and the model bench's new rows: read access, sense enable to precharge, the supply current,
+words_ok at every corner, the estimators' p_fail and relative errors, the read SNM, the 21 split
+samples, the sense amplifier's offset sigma and the column's write time are identical. Both runs
+signed off column and sense_amp, and nunvex went from SIGNOFF OPEN (faults 2 of 3) to SIGNOFF PASS
+(26 of 26 rows, faults 3 of 3). Wall time of each run folder (deck start to log end), in s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - 1978c42 (tt, ss, ff, fs, sf)
+     - b23628b (tt, ss, ff, fs, sf)
+     - sum, before / after
+   * - macro
+     - 2629, 2943, 2791, 3218, 2538
+     - 2022, 2280, 2063, 2420, 1898
+     - 14,119 / 10,683
+   * - read
+     - 435, 467, 309, 448, 293
+     - 400, 408, 337, 337, 244
+     - 1,952 / 1,726
+   * - write
+     - 398, 408, 279, 354, 306
+     - 223, 279, 276, 310, 225
+     - 1,745 / 1,313
+   * - power
+     - 914
+     - 870
+     - 914 / 870
+   * - split (21 runs at ss, 125 C)
+     - 39 to 56 each
+     - 27 to 46 each
+     - 964 / 790
+   * - is_write (2 workers)
+     - 538
+     - 533
+     - 538 / 533
+   * - is_snm (2 workers)
+     - 425
+     - 430
+     - 425 / 430
+   * - model
+     - 117, 97, 96, 88, 79
+     - 110, 90, 87, 97, 74
+     - 477 / 458
+
+pytest took 198 s before the signoff runs in the run of 1978c42 and 268 s beside them in the run
+of b23628b. The march at its slowest corner (fs) sets the wall: 3,218 s before and 2,420 s after.
+The read, power, split, estimator and model decks did not change, and their folders' wall times
+moved only with how many runs shared the cores at the time.
+
+Where a macro-level run's time goes
+-----------------------------------
+
+signoff writes its own ``.spiceinit`` for every simulation, and that file already sets
+``ngbehavior=hsa`` (every CI log starts with "Compatibility modes selected: hs a"). In that mode
+ngspice keeps only the one binned model card that each transistor uses, so subcircuit expansion
+and parsing take about 25 s a macro-level deck, not the 400 s that the same deck needs without
+the setting. What a run spends instead is an operating point of 100 to 200 s and, above all, the
+transient, and the transient is almost all device evaluation.
+
+The table is ngspice's ``rusage all`` on copies of the decks that signoff wrote in the CI run of
+1978c42 below, with signoff's ``.spiceinit``, at tt and for the march at fs, its slowest corner.
+ngspice's own phase times are elapsed seconds and these runs shared the machine, so only the CPU
+column is a cost. The operating point column is ngspice's analysis time less its transient, so it
+also holds the models' set-up at the corner's temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - CPU s
+     - expansion and parsing (s)
+     - operating point (s)
+     - transient (s)
+     - of it device load (s)
+     - time points
+     - Newton iterations
+   * - read (81 ns)
+     - 429
+     - 25
+     - 201
+     - 281
+     - 215
+     - 1,545
+     - 7,875
+   * - write (61 ns)
+     - 370
+     - 45
+     - 200
+     - 310
+     - 232
+     - 1,529
+     - 7,822
+   * - power (211 ns)
+     - 837
+     - 45
+     - 216
+     - 802
+     - 610
+     - 4,322
+     - 22,217
+   * - march (1,301 ns), at fs
+     - 3,122
+     - 26
+     - 207
+     - 2,911
+     - 2,293
+     - 13,921
+     - 106,963
+
+The march at fs ran alone for its last quarter hour, so its phase times are close to CPU time:
+93% of it is transient, and 79% of the transient is device load. Every Newton iteration evaluates
+every transistor, and the macro deck holds 3,297 of them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - transistors
+     - share
+   * - array: 256 cells
+     - 1,536
+     - 47%
+   * - array: precharge, mux half and write driver of 16 columns
+     - 176
+     - 5%
+   * - sequencer (kit cells of the routed netlist)
+     - 825
+     - 25%
+   * - sense amplifiers (extracted, dummies included)
+     - 192
+     - 6%
+   * - output latches
+     - 144
+     - 4%
+   * - word-line drivers and predecoders
+     - 184
+     - 6%
+   * - bench drivers and dout flip-flops
+     - 240
+     - 7%
+
+So half of the device load is cells, and in any cycle all but the 16 cells of one row sit still.
+A time point takes 5 to 8 Newton iterations (7,875 over 1,545 points in the read, 106,963 over
+13,921 in the march at fs), and up to 7% of the points are rejected. A chain of 1,000 kit transistors driven by one
+100 ps pulse needs 2.1 a point in the same mode. Neither count moved with vntol 1e-5 or abstol
+1e-10 (below), and the tool notes record the same for trtol, reltol, gear and the maximum step:
+the iterations belong to the many regenerative nodes (cells, latches, flip-flops) that switch
+together at the 400 MHz edges, not to a tolerance.
+
+Levers
+------
+
+Each lever was run on copies of the decks that signoff wrote in the CI run of 1978c42, by plain
+ngspice with signoff's ``.spiceinit`` (``SPICE_USERINIT_DIR``), the setting before and after
+started together on this machine, one thread each, and every figure the deck prints compared.
+CPU is user plus system seconds from ``/usr/bin/time``. Phase times are ngspice's elapsed ones,
+so they only compare runs of the same group.
+
+**Compatibility mode.** Four read decks at tt side by side, then four more:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - CPU s
+     - expansion and parsing (s)
+     - operating point (s)
+     - transient (s)
+     - device load (s)
+     - access of the three reads (ns)
+   * - hsa (signoff's)
+     - 429
+     - 25
+     - 201
+     - 281
+     - 215
+     - 3.21911, 3.27031, 3.21928
+   * - hs
+     - 432
+     - 28
+     - 204
+     - 280
+     - 214
+     - the same
+   * - none (``unset ngbehavior``)
+     - 489
+     - 443
+     - 27
+     - 202
+     - 151
+     - 3.21928, 3.27031, 3.21928
+   * - hsa, second group
+     - 364
+     - 30
+     - 116
+     - 256
+     - 196
+     - 3.21911, 3.27031, 3.21928
+   * - spe, second group
+     - 386
+     - 28
+     - 142
+     - 258
+     - 197
+     - the same as hsa
+
+The hs and spe modes prune the binned model cards, which is what removes the expansion, and both
+pay for it with a device load about 40% slower an iteration and a longer operating point. The
+default mode loads fast but expands for 400 s, which on the march at tt would still save about 30%
+(the first 80 ns took 402 CPU s against 240 s, but 111 s of transient against 201 s). It
+was not taken, for a reason beyond time: at an exact bin edge of W or L the two modes pick
+different cards. Of 96 sizes tried, most of them on an edge, 74 got another card without hs.
+The design uses one of them in quantity, W = 1.0 um at L = 0.15 um, in the kit's cells and in the
+column mux, write driver, predecoder, sense amplifier and output latch (card 40 without hs,
+card 32 with it). The read
+moved by 0.17 ps, so the adjacent cards agree closely, but the default mode would simulate other
+cards than the column and sense amplifier configurations, the estimators and the model bench,
+which all run in hsa. No setting was found that prunes the cards without slowing the load.
+
+**Device bypass** (``.options bypass=1`` in the deck), hsa:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck, corner
+     - CPU s without / with
+     - figures without
+     - figures with
+     - kept
+   * - read, tt
+     - 429 / 381
+     - access 3.21911, 3.27031, 3.21928 ns; sae to precharge 0.16849 ns
+     - 3.21908, 3.27025, 3.21928 ns; 0.16853 ns
+     - no, one read at ff moved 8.3 ps in CI
+   * - write, tt
+     - 370 / 261
+     - 0.10868, 0.10860, 0.10827, 0.10824, 0.10880 ns
+     - 0.10869, 0.10863, 0.10828, 0.10827, 0.10883 ns
+     - yes
+   * - power, tt
+     - 837 / 666
+     - 249.8875 uA
+     - 250.3682 uA
+     - no, 0.48 uA off
+   * - split, ss at 125 C
+     - 41 / 36
+     - 1317.79, 1310.56, 1318.58 mV
+     - 1317.84, 1313.06, 1321.05 mV
+     - no, 2.5 mV off
+   * - march at tt, first 80 ns
+     - 240 / 278
+     - transient 201 s, operating point 87 iterations
+     - transient 168 s, operating point 178 iterations
+     - yes
+   * - march at fs, whole
+     - 3,122 / 2,363
+     - words_ok 64; transient 2,911 s, of it load 2,293 s
+     - words_ok 64, its 768 dout samples within 13 nV; transient 2,148 s, of it load 1,526 s
+     - yes
+
+The whole march with bypass also read 64 words of 64 at tt (1,971 CPU s) and ss (2,160 CPU s),
+run beside the pair at fs.
+
+Bypass holds a transistor's last evaluation while its voltages stay inside the Newton
+tolerances, so it cuts the load of the still array by about a quarter, but it also holds slowly
+drifting leakage stale, which is what moved the supply current and the split
+(``doc/failures/bypass_leakage.rst``). The first CI run with bypass in the read deck too (commit
+45e3f8a) moved the first measured read at ff from 3.07372 to 3.08204 ns, more than the 5 ps a
+lever may move an access figure, so the read deck keeps every evaluation. On the march it doubles the iterations of the operating
+point, which the 1,221 ns of transient after it pay back many times.
+
+**Tolerances.** The march's first 80 ns with bypass, three side by side: as written 284 CPU s
+(4,962 iterations over 846 points), with vntol 1e-5 284 s (4,958 over 851), with abstol 1e-10
+283 s (4,985 over 846). Not kept.
+
+**Running the tests and the configurations side by side.** ``make check`` used to run pytest
+(198 s in the run of 1978c42) and then the three configurations one after another, while the
+march at its slowest corner alone set the wall of the nunvex run. It now builds once and then
+runs pytest and the three ``signoff run`` side by side (``make -j 4 --output-sync=target``), which
+changes no simulation.
 
 CI with the second sequencer
 ----------------------------

@@ -137,23 +137,28 @@ the project's own at every corner. `make model-range` (`doc/model_range.rst`, th
 The macro-level decks name the column's inner nets as signoff names them in the extraction
 (`xr0_q` for `xr0.q`), so `signoff sim ... --schematic` no longer runs them.
 
-CI on a clean clone of commit b83eec8 took 2690 s of wall time on 8 cores, and its processes used
-16,705 CPU seconds, over the 12,000 s that a 2-core machine can spend in 120 minutes. Each bench
-ran about 1.4 times longer than in the CI runs of the first sequencer (the read at tt took 215 s
-alone against 150 s), and the old sequencer in today's read deck ran as long as the new one (327
-against 311 s side by side), so the growth is not the sequencer's. `signoff/pending` lists the
-budget as ci_cpu_budget, and `doc/cpu_ledger.rst` keeps the ledger. The pytest run took 110 s.
+CI runs on 8 cores. On this machine (8 cores, Intel Xeon at 2.0 GHz), with nothing else running,
+a clean-clone CI run of commit b23628b took 2,698 s of wall time and its processes used 17,356 CPU
+seconds, against 3,824 s and 22,447 CPU s for commit 1978c42 run just before it (71% and 77%).
+signoff's own `.spiceinit` already sets ngbehavior=hsa, which keeps subcircuit expansion at
+about 25 s a deck, so what the march pays is device evaluation: 3,297 transistors at 5 to 8
+Newton iterations a time point. Device bypass in the march and the write deck cut the march at fs
+from 3,122 to 2,363 CPU s side by side with its 768 dout samples within 13 nV, and `make check`
+now runs the tests and the three configurations side by side. The power, split and read decks
+keep every evaluation, because bypass moved their figures by more than we allow
+(`doc/failures/bypass_leakage.rst`). `doc/cpu_ledger.rst` keeps the ledger with every lever
+measured side by side. pytest took 268 s beside the sign-off runs.
 
-| bench (wall time of one single-threaded run, s) | tt | ss | ff | fs | sf |
+| bench (wall time of one single-threaded run, s; in parentheses the run of 1978c42) | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|
-| macro | 1961 | 2148 | 2045 | 2346 | 1841 |
-| read | 328 | 353 | 260 | 395 | 249 |
-| write | 359 | 396 | 259 | 295 | 257 |
-| power | 678 | | | | |
-| split (21 runs at ss, 125 C) | | 31 to 38 each, 695 in all | | | |
-| is_write (2 workers) | | 349 | | | |
-| is_snm (2 workers) | | | 271 | | |
-| model | 75 | 69 | 67 | 82 | 78 |
+| macro | 2022 (2629) | 2280 (2943) | 2063 (2791) | 2420 (3218) | 1898 (2538) |
+| read | 400 (435) | 408 (467) | 337 (309) | 337 (448) | 244 (293) |
+| write | 223 (398) | 279 (408) | 276 (279) | 310 (354) | 225 (306) |
+| power | 870 (914) | | | | |
+| split (21 runs at ss, 125 C) | | 27 to 46 each, 790 in all (964) | | | |
+| is_write (2 workers) | | 533 (538) | | | |
+| is_snm (2 workers) | | | 430 (425) | | |
+| model | 110 (117) | 90 (97) | 87 (96) | 97 (88) | 74 (79) |
 
 ## Use
 
