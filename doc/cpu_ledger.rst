@@ -72,7 +72,7 @@ Where a macro-level run's time goes
 signoff writes its own ``.spiceinit`` for every simulation, and that file already sets
 ``ngbehavior=hsa`` (every CI log starts with "Compatibility modes selected: hs a"). In that mode
 ngspice keeps only the one binned model card that each transistor uses, so subcircuit expansion
-and parsing take about 25 s a macro-level deck, not the 400 s that the same deck needs without
+and parsing take 25 to 60 s a macro-level deck, not the 400 s that the same deck needs without
 the setting. What a run spends instead is an operating point of 100 to 200 s and, above all, the
 transient, and the transient is almost all device evaluation.
 
@@ -101,17 +101,17 @@ also holds the models' set-up at the corner's temperature.
      - 215
      - 1,545
      - 7,875
-   * - write (61 ns)
+   * - write (71 ns)
      - 370
-     - 45
-     - 200
+     - 61
+     - 199
      - 310
      - 232
-     - 1,529
+     - 1,820
      - 7,822
-   * - power (211 ns)
+   * - power (221 ns)
      - 837
-     - 45
+     - 57
      - 216
      - 802
      - 610
@@ -231,8 +231,7 @@ was not taken, for a reason beyond time: at an exact bin edge of W or L the two 
 different cards. Of 96 sizes tried, most of them on an edge, 74 got another card without hs.
 The design uses one of them in quantity, W = 1.0 um at L = 0.15 um, in the kit's cells and in the
 column mux, write driver, predecoder, sense amplifier and output latch (card 40 without hs,
-card 32 with it). The read
-moved by 0.17 ps, so the adjacent cards agree closely, but the default mode would simulate other
+card 32 with it). The read moved by 0.17 ps, so the adjacent cards agree closely, but the default mode would simulate other
 cards than the column and sense amplifier configurations, the estimators and the model bench,
 which all run in hsa. No setting was found that prunes the cards without slowing the load.
 
@@ -296,7 +295,9 @@ point, which the 1,221 ns of transient after it pay back many times.
 (198 s in the run of 1978c42) and then the three configurations one after another, while the
 march at its slowest corner alone set the wall of the nunvex run. It now builds once and then
 runs pytest and the three ``signoff run`` side by side (``make -j 4 --output-sync=target``), which
-changes no simulation.
+changes no simulation. The flow script clears the caller's make flags, so that the stock flow
+inside the flow bench still runs its own rules one after another
+(``doc/failures/flow_make_flags.rst``).
 
 CI with the second sequencer
 ----------------------------
