@@ -71,7 +71,7 @@ $(SIGNOFF_RUNS): signoff-%: all same-netlists
 
 # The macro's march at its slowest corner sets CI's wall time, so the tests and the two small
 # configurations run beside it. Each target's output is printed whole when it ends.
-check: all same-netlists
+check: all
 	$(MAKE) --no-print-directory -j 4 --output-sync=target test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
