@@ -84,8 +84,8 @@ model-range: all
 	python3 benches/model_range.py --workers 3
 
 # supply current of the power bench at tt by block, written to doc/power_breakdown.rst: signoff's run
-# of the deck, then two copies with an ammeter in each block's feed, with the kit's cells as signoff
-# runs them and with build/kitcells.spice, side by side (about 25 CPU minutes; not in CI)
+# of the deck, then two copies with an ammeter in each block's feed, with the kit cells extracted as
+# signoff runs them and with the kit's plain cell netlists, side by side (about 30 CPU minutes; not in CI)
 # (signoff sim exits 1 when supply_current is missed; the script reads the deck and idd_ua it left)
 power-breakdown: all
 	-signoff sim signoff/nunvex.toml power --corner tt --out build/power_breakdown/signoff

@@ -18,7 +18,6 @@ _spec = importlib.util.spec_from_file_location("gen_benches", HERE / "gen_benche
 gen_benches = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(gen_benches)
 
-KITCELLS = ROOT / "build" / "kitcells.spice"
 SEQUENCER = ROOT / "build" / "sequencer.spice"
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 
@@ -53,7 +52,7 @@ class BenchError(RuntimeError):
 
 def preamble(title, header, netlist, bench_supply=True):
     """Models, cells and supplies. The macro's stimulus brings its own bench supply."""
-    return (f"* {title}\n.include {header}\n.include {netlist}\n.include {KITCELLS}\n\n"
+    return (f"* {title}\n.include {header}\n.include {netlist}\n\n"
             "Vdd vdd 0 {vdd}\nVss vss 0 0\n" + ("Vbench vbench 0 {vdd}\n" if bench_supply else "") +
             "Xlow vbench vss vss vbench vbench low sky130_fd_sc_hd__inv_4\n"
             "Xhigh vss vss vss vbench vbench high sky130_fd_sc_hd__inv_4\n")
@@ -504,7 +503,7 @@ def main():
     except KeyError as error:
         print(f"error: {error.args[0]} is not set; run this bench through signoff", file=sys.stderr)
         return 1
-    for needed in (KITCELLS, SEQUENCER, Path(header), Path(netlist)):
+    for needed in (SEQUENCER, Path(header), Path(netlist)):
         if not needed.is_file():
             print(f"error: {needed} is missing", file=sys.stderr)
             return 1
