@@ -100,7 +100,10 @@ Runs behind the figures
 Every figure below names one of these runs. "Extracted core" means the column and the sense
 amplifier as Magic extracts them (capacitance only), with the decoder, word-line drivers,
 output latches as transistor schematics, and the sequencer as the kit's standard cells of its
-routed netlist with the router's wire capacitance. signoff's own table calls these rows "met on the schematic",
+routed netlist with the router's wire capacitance. Runs from commit b1e4e8c on simulate every
+kit cell (sequencer, bench drivers, dout loads) as Magic extracts it from the kit's layout, with
+its junctions and inner wiring; the runs before it used the kit's plain cell netlists, which carry
+neither. signoff's own table calls these rows "met on the schematic",
 because part of each netlist stays schematic, but the column and the sense amplifier in every
 run's ``cells.spice`` are the extracted netlists.
 
@@ -752,16 +755,13 @@ These are the rows of ``signoff/pending``. No release is cut while any of them s
 
    * - item
      - what is open
-   * - supply_current_junctions
-     - 259.7 uA at tt with the routed sequencer and the kit cells' junctions, inside the 260 uA
-       row but over the 250 uA budget of the second sequencer after three recorded attempts
-       (``doc/failures/supply_budget.rst``)
-   * - routed_sequencer_supply
-     - the same figure against the budget that the routed sequencer was given
-   * - kit_cell_junctions
-     - a tool row. signoff simulates the kit's standard cells without junction areas
-       (``doc/failures/kit_cell_junctions_dropped.rst``)
+   * - supply_current
+     - missed: 312.4 uA at tt against 260 uA, with the kit cells extracted from the kit's layout.
+       Three attempts, measured on copies of the power deck and not built, came to 306.7, 293.4
+       and 275.1 uA (``doc/failures/supply_kit_layout.rst``)
+   * - supply_current_kit_layout
+     - the project's own row on the same figure, missed by the same 52.4 uA
 
-The supply rows have one lever left, a divided word line that opens only the selected half of
-each row and takes the half-selected columns' restore (about 22 uA) out of the supply current.
-It changes the access scheme and gets a design review before it is built.
+A design that meets the supply row needs a divided word line, which opens only the accessed
+column of each pair, and fewer sequencer cells clocked on every edge. Both change the access
+scheme and get a design review before they are built.

@@ -662,3 +662,8 @@ replica-timed mode, and are taken up with that work.
        tests and the three configurations run side by side.
      - doc/cpu_ledger.rst, each lever side by side with its figures; CI's printed wall and CPU
        time beside the run before
+   * - K1
+     - Supply at tt with the kit cells extracted from their layout: 312.4 uA against 260.
+     - misses supply_current
+     - Every kit cell simulated extracted; three measured attempts reach 275.1 uA at best.
+     - supply_current_kit_layout; doc/failures/supply_kit_layout.rst

@@ -101,8 +101,9 @@ Transistor runs
 ---------------
 
 Every transistor bench of CI runs the routed netlist, so the rows of ``README.md`` and
-``doc/datasheet.rst`` are its figures. The power bench at tt gives 249.9 uA in signoff and 259.7 uA
-with the kit cells' junctions, against 293.8 and 308.0 uA with the first sequencer routed the same
-way (``make power-breakdown``, ``doc/power_breakdown.rst``, ``doc/failures/supply_budget.rst``).
+``doc/datasheet.rst`` are its figures. Every kit cell of the netlist is simulated as Magic
+extracts it from the kit's layout. The power bench at tt then gives 312.4 uA, against 249.9 uA
+with the kit's plain cell netlists (``make power-breakdown``, ``doc/power_breakdown.rst``,
+``doc/failures/supply_kit_layout.rst``).
 The model bench characterises t_wl and t_sae from ``build/sequencer.spice``, so from the routed
 sequencer.

@@ -30,3 +30,10 @@ With the first sequencer routed with its wires, the power deck that signoff wrot
 the kit's own cells (293.8 uA in signoff, without the sources). With the second sequencer the same
 run (``make power-breakdown``, ``doc/power_breakdown.rst``) gives 259.7 uA against 250.4 uA
 (249.9 uA in signoff): the junctions add 9.3 uA in all, 10.2 uA in the sequencer's cells.
+
+signoff does extract kit cells from the kit's layout when they are listed as cells of the
+configuration with ``parasitics = "c"`` (the models page of ``signoff help``), with their junctions
+and the wiring inside each cell. Every kit cell of the benches is now listed so, the tool row is
+gone, and ``build/kitcells.spice`` serves only plain ngspice runs of the committed decks and the
+tests. The power bench then gives 312.4 uA, well over the 259.7 uA of the junction estimate,
+because the estimate left out the cells' inner wiring (``doc/failures/supply_kit_layout.rst``).

@@ -68,3 +68,7 @@ Lever
 A divided word line, which opens only the selected half of each row, removes the half-selected
 columns' restore, about 22 uA. It changes the access scheme and needs its own design review, so
 ``signoff/pending`` keeps supply_current_junctions and routed_sequencer_supply with 259.7 uA.
+
+Every figure in this note was taken with the kit's plain netlists or with ``build/kitcells.spice``.
+With the kit cells extracted from their layout the same design draws 312.4 uA, which misses the
+specification's 260 uA row itself (``doc/failures/supply_kit_layout.rst``).

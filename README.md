@@ -94,14 +94,16 @@ that an idle cycle moves no line but ra. `doc/datasheet.rst` gives the input tim
 sequencer is timed for (0.1 ns of skew between clk and phase_clk, and each input's setup and hold
 against clk).
 
-The supply current row is met in signoff at 249.9 uA. signoff simulates the kit's standard cells
-from the kit's own netlists, which have no junction areas. `make power-breakdown` runs the same
-deck by plain ngspice with the estimated junctions of `build/kitcells.spice` and an ammeter in
-each block's feed: 259.7 uA, inside the 260 uA row but over the 250 uA budget of the second
-sequencer, which three recorded attempts did not reach (`doc/failures/supply_budget.rst`). The
-bitline restore (67 uA) and the line drivers that every access swings (71 uA) are most of it,
-and the lever left is a divided word line, which needs its own design review.
-`doc/power_breakdown.rst` has the split. The first sequencer, routed the same way, drew 293.8 uA.
+The supply current row is missed. Every bench simulates the kit cells of the sequencer, of the
+bench drivers and of the dout loads as Magic extracts them from the kit's layout, with their
+junctions and the wiring inside each cell, and with them the power bench at tt draws 312.4 uA
+against the specification's 260 uA. The kit's plain netlists, which the benches used before, gave
+249.9 uA. The sequencer's cells draw 192 uA of the total, 55 uA of it in the five cells on the
+400 MHz phase clock, and the bitline restore is 67 uA (`doc/power_breakdown.rst`). Three
+attempts, measured on copies of the power deck and not built, came to 306.7, 293.4 and 275.1 uA,
+the last with a divided word line and a write of one slot, which change the access scheme
+(`doc/failures/supply_kit_layout.rst`). The row, and the project's own row
+supply_current_kit_layout on the same figure, stand in `signoff/pending`.
 
 All three planted faults of `signoff/nunvex.toml` are caught: swapped_cell_widths by read_snm,
 early_sense_enable by the logic bench, and wordline_pullup_minimum by model_word_line, where the
@@ -175,7 +177,7 @@ has changed), writes the transistor netlist of the routed result with its wire c
 | `make check` | set-up, then the tests (pytest) and `signoff run` on every configuration in `signoff/` side by side, then the open items |
 | `make model-range` | the model bench at 27 points of process, supply and temperature, written to `doc/model_range.rst` and `doc/model_range.csv` (about 46 CPU minutes) |
 | `make flow` | the sequencer through OpenROAD-flow-scripts in `build/flow`, with its slack and violations |
-| `make power-breakdown` | the power bench at tt with a 0 V source in each block's supply feed, as signoff runs it and with the kit cells' junctions, written to `doc/power_breakdown.rst` (about 35 CPU minutes; not in CI) |
+| `make power-breakdown` | the power bench at tt with a 0 V source in each block's supply feed, with the kit cells extracted as signoff runs them and with the kit's plain cell netlists, written to `doc/power_breakdown.rst` (about 35 CPU minutes; not in CI) |
 | `make plots` | the datasheet's plots in `doc/`, from a snm run at five corners, one read at ss and the yield run's sample files |
 | `make yield` | the long estimator run, 3,000 samples a region at ss (write) and ff (read SNM), with a 3,000-point sphere check a region and 2,000 plain Monte Carlo cells at ff, written to `doc/yield_results.rst` (80.5 minutes on 2 workers) |
 

@@ -103,8 +103,8 @@ non-zero, a log holds an error line (a singular matrix or a timestep too small, 
 model run ends without `$finish`, a file is missing or a figure cannot be read.
 `tests/test_model_bench.py` drives the bench's reporting on the logs in `tests/cases/model_bench/`.
 
-The transistor read is cut down to one bit: the sequencer (kit cells as transistors, from
-`build/sequencer.spice` and `build/kitcells.spice`), both predecoders, the seven word-line drivers
+The transistor read is cut down to one bit: the sequencer (`build/sequencer.spice`, whose kit
+cells signoff supplies as it extracts them from the kit's layout), both predecoders, the seven word-line drivers
 on the far row's predecode lines, columns 14 and 15 and the sense amplifier as Magic extracts
 them, the output latch and the dout load. The far word line keeps its real load, because the
 other 14 columns hang on it as their measured word-line capacitance, and sense enable carries the
@@ -126,9 +126,12 @@ those of the model bench in the CI run of commit b83eec8 to the digits shown, be
 measures in the same way and only its reporting changed. The transistor read now runs 5 ns longer,
 to judge the second read's level, and each run took 93 to 111 CPU seconds on a shared machine
 against 66 to 81 in CI. The project's own rows hold t_wl, t_sae, t_sense, t_out and t_write to the
-budgets above at ss, where t_sense has 6 ps to spare. The transistor read's access is 38 to 104 ps
-above the read bench's, which reads the whole macro and simulates the kit's own cell netlists where
-this bench uses `build/kitcells.spice`.
+budgets above at ss, where t_sense has 6 ps to spare. The transistor read's access was 38 to 104 ps
+above the read bench's, which reads the whole macro. At that commit the read bench simulated the
+kit's plain cell netlists and this bench `build/kitcells.spice` with estimated junctions; since
+commit b1e4e8c both take the kit cells that signoff extracts from the kit's layout. The bench
+lists those cells in its `cell` entry of `signoff/nunvex.toml`, so that signoff's netlist holds
+them.
 
 ## Limits
 
