@@ -7,11 +7,73 @@ line. Machines of one kind differ by about 1.5 times, so two CI runs are only co
 side on one machine, and every lever below was measured against the setting before it at the same
 moment on the same machine, one thread each.
 
-CI before and after
--------------------
+CI with the kit cells extracted
+-------------------------------
+
+Every kit cell of the benches is simulated as Magic extracts it from the kit's layout (commit
+b1e4e8c), which adds each cell's junctions and inner wiring capacitors to every macro-level deck.
+Both runs below are ``.ci/run`` on a clean clone with the shared folder beside it (``CI=true``,
+an empty HOME) on this machine (8 cores, AMD EPYC, 23 GB), one after the other. Nothing else ran
+but a low-priority simulation that took 78 CPU s during the first run. The run of b6300ce took
+**2,020 s** of wall time and **13,145 CPU s**, the run of 0420f46 took **1,949 s** and **13,420
+CPU s** (96% and 102%), so neither grew by 10%. Both signed off column and sense_amp; nunvex went
+from SIGNOFF PASS to SIGNOFF OPEN with the two supply rows open (312.4 uA against 260 uA), faults
+3 of 3 in both. Wall time of each run folder (first file written to its log last written), in s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - b6300ce (tt, ss, ff, fs, sf)
+     - 0420f46 (tt, ss, ff, fs, sf)
+     - sum, before / after
+   * - macro
+     - 1606, 1725, 1569, 1816, 1496
+     - 1586, 1577, 1618, 1694, 1701
+     - 8,212 / 8,176
+   * - read
+     - 412, 450, 343, 320, 220
+     - 264, 318, 251, 277, 247
+     - 1,745 / 1,357
+   * - write
+     - 218, 227, 303, 295, 178
+     - 187, 293, 270, 309, 236
+     - 1,221 / 1,295
+   * - power
+     - 542
+     - 646
+     - 542 / 646
+   * - split (21 runs at ss, 125 C)
+     - 13 to 23 each
+     - 15 to 26 each
+     - 337 / 417
+   * - is_write (2 workers)
+     - 250
+     - 308
+     - 250 / 308
+   * - is_snm (2 workers)
+     - 189
+     - 247
+     - 189 / 247
+   * - model
+     - 63, 60, 59, 63, 51
+     - 83, 75, 72, 77, 75
+     - 296 / 382
+   * - flow
+     - 86
+     - 94
+     - 86 / 94
+
+A folder's wall time moves with how many runs share the cores at that moment. is_write and is_snm
+simulate the bitcell alone, with no kit cell, and still took 23 to 31% longer in the second run,
+so the per-bench figures above do not measure the change; CI's CPU total does. pytest took 281 s
+in the first run and 223 s in the second, beside the sign-off runs.
+
+CI with bypass and side-by-side runs
+------------------------------------
 
 Both runs below are ``.ci/run`` on a clean clone with the shared folder beside it (``CI=true``,
-an empty HOME) on this machine (8 cores, Intel Xeon at 2.0 GHz, 23 GB), one after the other with
+an empty HOME) on one machine (8 cores, Intel Xeon at 2.0 GHz, 23 GB), one after the other with
 nothing else running. The run of 1978c42 took **3,824 s** of wall time and **22,447 CPU s**, the
 run of b23628b took **2,698 s** and **17,356 CPU s** (71% and 77%).
 Every figure of the two runs is the same but the write times, which moved by at most 0.08 ps with
@@ -171,7 +233,7 @@ Levers
 
 Each lever was run on copies of the decks that signoff wrote in the CI run of 1978c42, by plain
 ngspice with signoff's ``.spiceinit`` (``SPICE_USERINIT_DIR``), the setting before and after
-started together on this machine, one thread each, and every figure the deck prints compared.
+started together on one machine, one thread each, and every figure the deck prints compared.
 CPU is user plus system seconds from ``/usr/bin/time``. Phase times are ngspice's elapsed ones,
 so they only compare runs of the same group.
 

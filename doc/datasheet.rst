@@ -115,8 +115,12 @@ run's ``cells.spice`` are the extracted netlists.
    * - CI
      - the CI run of commit b83eec8 on a clean clone (``make check``, which calls ``signoff run``
        on ``signoff/nunvex.toml``, ``signoff/column.toml`` and ``signoff/sense_amp.toml``)
+   * - supply
+     - the power bench in the CI runs of commits 0420f46 (kit cells extracted) and b6300ce (the
+       kit's plain cell netlists) on one machine, one after the other
    * - power breakdown
-     - ``make power-breakdown`` at commit a71968b (``doc/power_breakdown.rst``)
+     - ``scripts/power_breakdown.py`` on the power run of the CI run of 0420f46
+       (``doc/power_breakdown.rst``)
    * - crossings
      - ``signoff sim signoff/nunvex.toml BENCH --corner CORNER --at AT``, once at each crossing of
        the supply and temperature ranges, at commit 1978c42 (``doc/crossings.rst``)
@@ -291,10 +295,10 @@ crossings of the supply and temperature ranges. The corners are tt
    * - supply current at 100 MHz, alternating read and write (uA)
      -  at most 260
      -
-     - 249.9, and 259.7 with kit-cell junctions
+     - 312.4, missed (249.9 with the kit's plain cell netlists)
      -
-     - CI, see below
-     - extracted core
+     - supply, see below
+     - extracted core, kit cells extracted
    * - model read access against the transistors (%)
      - at most 10
      - 0.68 (ff)
@@ -495,40 +499,41 @@ times over.
 Supply current
 --------------
 
-At tt, 100 MHz, with reads and writes alternating for 20 cycles and every write landing on
-opposite data, the macro and its routed sequencer draw 249.9 uA (CI, power bench, extracted
-core). ``make power-breakdown`` runs the same deck with an ammeter in each block's feed, once with
-the kit's own cells as signoff runs them and once with the estimated junctions of
-``build/kitcells.spice`` (``doc/power_breakdown.rst``, generated):
+The supply row is missed. At tt, 100 MHz, with reads and writes alternating for 20 cycles and
+every write landing on opposite data, the macro and its routed sequencer draw 312.4 uA against the
+specification's 260 uA (supply, power bench, extracted core with every kit cell extracted from the
+kit's layout). The same bench with the kit's plain cell netlists gave 249.9 uA. An ammeter in each
+block's feed splits the current (power breakdown, ``doc/power_breakdown.rst``, generated):
 
 .. list-table::
    :header-rows: 1
 
    * - block
-     - as signoff runs it (uA)
-     - with junctions (uA)
+     - kit cells extracted (uA)
+     - the kit's plain netlists (uA)
    * - sequencer at 400 MHz
+     - 55.0
      - 29.2
-     - 32.8
    * - sequencer at 100 MHz
-     - 33.0
-     - 36.2
-   * - sequencer line drivers
-     - 67.6
-     - 71.0
-   * - bitline restore
-     - 67.6
-     - 67.3
-   * - predecoders and word-line drivers, sense amplifiers, output latches, cells
-     - 53.0
      - 52.4
+     - 33.0
+   * - sequencer line drivers
+     - 84.4
+     - 67.6
+   * - bitline restore
+     - 67.4
+     - 67.6
+   * - predecoders and word-line drivers, sense amplifiers, output latches, cells
+     - 52.9
+     - 53.0
    * - total
+     - 312.2
      - 250.4
-     - 259.7
 
-With the junctions the macro meets the 260 uA row by 0.3 uA and misses the 250 uA budget of its
-second sequencer by 9.7 uA (``doc/failures/supply_budget.rst``). The first sequencer, routed the
-same way, drew 293.8 uA in signoff and 308.0 uA with the junctions.
+The macro's own blocks draw the same either way. The sequencer's kit cells carry junctions and
+wiring inside each cell that their plain netlists leave out, and its cells clocked on every edge
+take most of the rise. Three attempts, measured on copies of the power deck and not built, came
+to 306.7, 293.4 and 275.1 uA (``doc/failures/supply_kit_layout.rst``).
 
 Yield
 -----

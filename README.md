@@ -36,45 +36,48 @@ thresholds, not by extrapolation.
 ## Results
 
 Every transistor figure below comes from the `signoff run` of each configuration inside `make
-check`, in the CI run of commit b23628b on a clean clone. Every transistor bench simulates the
+check`, in the CI run of commit 0420f46 on a clean clone. Every transistor bench simulates the
 column and the sense amplifier as Magic extracts them (capacitance only, `doc/layout.rst`), the
 decoder, word-line drivers and output latches as transistor schematics, and the sequencer as the
 kit cells of its routed netlist with the router's wire capacitance (`doc/routed_sequencer.rst`).
-The figure in parentheses is the first sequencer's, synthesised, from the CI run of commit
-33a0457.
+Every kit cell, in the sequencer and in the benches' drivers and dout loads, is simulated as Magic
+extracts it from the kit's layout, with its junctions and inner wiring. The figure in parentheses
+is the same row with the kit's plain cell netlists, from the CI run of commit b6300ce on the same
+machine just before.
 
 | row | limit | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|---|
 | words correct in the 128-cycle march (function_tt, function) | at least 64 | 64 (64) | 64 (64) | 64 (64) | 64 (64) | 64 (64) |
-| read access, clock edge to dout at 50% (read_access) | at most 4.5 ns | 3.27 (3.24) | 3.71 (3.68) | 3.11 (3.07) | 3.45 (3.43) | 3.40 (3.38) |
-| write, word line at 50% to cell crossing (write_time) | at most 1.2 ns | 0.109 (0.127) | 0.162 (0.199) | 0.088 (0.108) | 0.156 (0.178) | 0.112 (0.135) |
-| sense enable falling to precharge starting, far column (sense_before_precharge, own row) | at least 0 ns | 0.168 | 0.350 | 0.070 | 0.243 | 0.195 |
-| bitline split at sense enable, 15 cells opposite (bitline_split) | at least 100 mV | | 1311 (1311) at 125 C | | | |
+| read access, clock edge to dout at 50% (read_access) | at most 4.5 ns | 3.34 (3.27) | 3.84 (3.71) | 3.16 (3.11) | 3.55 (3.45) | 3.48 (3.40) |
+| write, word line at 50% to cell crossing (write_time) | at most 1.2 ns | 0.107 (0.109) | 0.163 (0.162) | 0.089 (0.088) | 0.159 (0.156) | 0.114 (0.112) |
+| sense enable falling to precharge starting, far column (sense_before_precharge, own row) | at least 0 ns | 0.196 (0.168) | 0.426 (0.350) | 0.086 (0.070) | 0.289 (0.243) | 0.225 (0.195) |
+| bitline split at sense enable, 15 cells opposite (bitline_split) | at least 100 mV | | 1315 (1319) at 125 C | | | |
 | weak cell read in 20 mismatch samples (read_mismatch) | 1 in every sample | | 20 of 20 (20 of 20) at 125 C | | | |
 | read SNM, word line on (read_snm), bitcell schematic | at least 140 mV | 418 | 420 | 374 | 450 | 304 |
 | write-failure probability (write_fail), bitcell schematic | at most 1e-10 | | 1.6e-22 (rel. error 0.13, 400 samples a region) | | | |
 | read-SNM failure probability (stretch), bitcell schematic | at most 1e-10 | | | 2.4e-47 (rel. error 0.17, 300 samples a region) | | |
-| supply current, alternating read and write (supply_current) | at most 260 uA | 249.9 (256.3) | | | | |
+| supply current, alternating read and write (supply_current, and the own row supply_current_kit_layout) | at most 260 uA | 312.4, missed (249.9) | | | | |
 | sense amplifier offset sigma, own row of `signoff/sense_amp.toml` | at most 20 mV | 8.5 (40 samples) | 9.4 (20 samples) | 9.8 (20 samples) | | |
 | far cell's write time in the column alone, own row of `signoff/column.toml` | at most 1.2 ns | 0.247 | 0.364 | 0.219 | | |
-| model read access against the transistors (model_agreement), model | at most 10% | 1.03 | 0.81 | 0.68 | 1.54 | 0.98 |
+| model read access against the transistors (model_agreement), model | at most 10% | 1.03 (1.03) | 0.16 (0.81) | 0.77 (0.68) | 1.31 (1.54) | 0.88 (0.98) |
 | model bench outcomes, own rows: model words wrong, transistor reads right, far writes right, latch misreads (model_reads, transistor_reads, model_far_writes, model_latch_reads) | at most 0, at least 2, at least 2, at most 0 | 0, 2, 2, 0 | 0, 2, 2, 0 | 0, 2, 2, 0 | 0, 2, 2, 0 | 0, 2, 2, 0 |
 | model's own split at sense enable, own row (model_split) | at least 40 mV | 1620 | 1458 | 1782 | 1458 | 1458 |
-| model parameters at ss, own rows: t_wl, t_sae, t_sense, t_out, t_write (ns) | 2.45, 3.3, 0.35, 0.45, 0.9 | | 2.242, 3.142, 0.344, 0.298, 0.277 | | | |
+| model parameters at ss, own rows: t_wl, t_sae, t_sense, t_out, t_write (ns) | 2.45, 3.3, 0.35, 0.45, 0.9 | | 2.333, 3.234, 0.346, 0.301, 0.301 (2.242, 3.142, 0.344, 0.298, 0.277) | | | |
 | failed checks of the logic bench (logic_bench) | 0 | 0 (no corner) | | | | |
 | outputs unknown after reset in Icarus (logic_reset) | 0 | 0 (no corner) | | | | |
-| worst setup slack of the routed sequencer, slow and fast Liberty, 5% derate (flow_setup_slack) | at least 0 ns | 0.000 at both, 0 failing endpoints, total negative slack 0 (first sequencer -0.749, 39 failing) | | | | |
-| worst hold slack, same (flow_hold_slack) | at least 0 ns | 0.144 (fast), 0 failing endpoints (first sequencer -0.014) | | | | |
+| worst setup slack of the routed sequencer, slow and fast Liberty, 5% derate (flow_setup_slack) | at least 0 ns | 0.000 at both, 0 failing endpoints, total negative slack 0 | | | | |
+| worst hold slack, same (flow_hold_slack) | at least 0 ns | 0.144 (fast), 0 failing endpoints | | | | |
 | violations after detailed routing (flow_route_violations) | 0 | 0 | | | | |
 
 Read access is the worst of three reads of the far column (a 0 after writing 1, a 1 after writing
-0, and the pair partner). CI's setting is slow by 21 to 53 ps against a converged run (20 ps
-steps, reltol 1e-4) with the routed second sequencer at commit 1978c42, 3.686 ns converged at ss
-(`doc/access_convergence.rst`), so the stretch miss at ss is not numerical. The 4.5 ns row keeps at least 0.79 ns at every corner. The
-3.5 ns stretch goal is missed at ss on the extracted core, because the drawn sense amplifier
-decides about 0.12 ns later than its schematic (`doc/layout.rst`). Sense enable falls before
-precharge starts at every corner, by 0.070 ns at ff and more elsewhere, because the precharge
-gate takes sae as an input.
+0, and the pair partner). The 4.5 ns row keeps at least 0.66 ns at every corner. The 3.5 ns
+stretch goal is missed at ss (3.84 ns) and at fs (3.55 ns) on the extracted core. The extracted kit
+cells add 50 to 130 ps to the read, and the drawn sense amplifier decides about 0.12 ns later
+than its schematic (`doc/layout.rst`). A converged run (20 ps steps, reltol 1e-4) at
+commit 1978c42, with the kit's plain netlists, put CI's setting 21 to 53 ps slow and the read at ss
+at 3.686 ns (`doc/access_convergence.rst`); it was not rerun with the extracted kit cells. Sense
+enable falls before precharge starts at every corner, by 0.086 ns at ff and more elsewhere,
+because the precharge gate takes sae as an input.
 
 The access sequencer (`rtl/sequencer.sv`) is the second one. Its word gate and sense gate are kit
 clock gates whose enables are launched a whole phase_clk period ahead by an edge of the same
@@ -114,7 +117,8 @@ than stopping (`doc/failures/model_bench_misread_exit.rst`).
 
 The cell's crossings of the supply and temperature ranges, and the read, write and split benches
 at the same crossings on the extracted core, meet every row with the routed second sequencer
-(commit 1978c42, `doc/crossings.rst`). The slowest crossing read is 3.635 ns at ss, 1.62 V and
+(commit 1978c42, `doc/crossings.rst`). Those runs simulated the kit's plain cell netlists and were
+not rerun with the extracted kit cells. The slowest crossing read is 3.635 ns at ss, 1.62 V and
 125 C, and the stretch goal is also missed at sf, 1.62 V and -40 C (3.588 ns). `make plots` was
 rerun at the same commit: the read at ss (`doc/read_ss.png`) is redrawn, and the butterflies came
 out identical. The yield plot is drawn from the long yield run's samples of the cell alone, which
@@ -125,42 +129,47 @@ read-SNM failure probability of 2.7e-47 at ff, with relative errors of 0.046 and
 
 The real-number model (`model/`) takes its parameters from block simulations at each corner
 inside the `model` bench (`signoff sim signoff/nunvex.toml model --corner C`) and agrees with a
-transistor read within 1.6% at every corner. That transistor read is cut down to one bit:
+transistor read within 1.31% at every corner (CI of 0420f46). That transistor read is cut down to one bit:
 the sequencer, both predecoders, the far row's word-line drivers, the two extracted columns of bit
 7, the extracted sense amplifier and one output latch, with the other columns and amplifiers on
 the far word line and sense enable as their measured loads (`model/README.md`). The bench also
 prints the outcome of each of its reads, writes and latch decisions as a count, held by rows of
 the project's own at every corner. `make model-range` (`doc/model_range.rst`, the model bench at
 27 points of process, supply and temperature with the routed second sequencer, at commit
-484d87e) finds the slowest point at ss, 1.62 V and -40 C with 3.780 ns from the model against
-3.811 ns on transistors, and the model within 1.46% of the transistors at every point.
+484d87e, with the kit cells of `build/kitcells.spice` and not rerun since) finds the slowest
+point at ss, 1.62 V and -40 C with 3.780 ns from the model against 3.811 ns on transistors, and
+the model within 1.46% of the transistors at every point.
 `doc/datasheet.rst` gathers every figure.
 
 The macro-level decks name the column's inner nets as signoff names them in the extraction
 (`xr0_q` for `xr0.q`), so `signoff sim ... --schematic` no longer runs them.
 
-CI runs on 8 cores. On this machine (8 cores, Intel Xeon at 2.0 GHz), with nothing else running,
-a clean-clone CI run of commit b23628b took 2,698 s of wall time and its processes used 17,356 CPU
-seconds, against 3,824 s and 22,447 CPU s for commit 1978c42 run just before it (71% and 77%).
-signoff's own `.spiceinit` already sets ngbehavior=hsa, which keeps subcircuit expansion at
-about 25 s a deck, so what the march pays is device evaluation: 3,297 transistors at 5 to 8
-Newton iterations a time point. Device bypass in the march and the write deck cut the march at fs
-from 3,122 to 2,363 CPU s side by side with its 768 dout samples within 13 nV, and `make check`
-now runs the tests and the three configurations side by side. The power, split and read decks
-keep every evaluation, because bypass moved their figures by more than we allow
+CI runs on 8 cores. On this machine (8 cores, AMD EPYC, 23 GB), a
+clean-clone CI run of commit 0420f46 took 1,949 s of wall time and its processes used 13,420 CPU
+seconds, against 2,020 s and 13,145 CPU s for commit b6300ce run just before it (96% and 102%; nothing
+else ran but a low-priority simulation that took 78 CPU s during the first), so
+the extracted kit cells cost about 2% of CI's CPU. signoff's own `.spiceinit` already sets
+ngbehavior=hsa, which keeps subcircuit expansion at about 25 s a deck, so what the march pays is
+device evaluation. Device bypass in the march and the write deck, and `make check` running the
+tests and the three configurations side by side, keep CI near 33 minutes here. The power, split
+and read decks keep every evaluation, because bypass moved their figures by more than we allow
 (`doc/failures/bypass_leakage.rst`). `doc/cpu_ledger.rst` keeps the ledger with every lever
-measured side by side. pytest took 268 s beside the sign-off runs.
+measured side by side. pytest took 223 s beside the sign-off runs.
 
-| bench (wall time of one single-threaded run, s; in parentheses the run of 1978c42) | tt | ss | ff | fs | sf |
+| bench (wall time of one single-threaded run, s; in parentheses the run of b6300ce) | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|
-| macro | 2022 (2629) | 2280 (2943) | 2063 (2791) | 2420 (3218) | 1898 (2538) |
-| read | 400 (435) | 408 (467) | 337 (309) | 337 (448) | 244 (293) |
-| write | 223 (398) | 279 (408) | 276 (279) | 310 (354) | 225 (306) |
-| power | 870 (914) | | | | |
-| split (21 runs at ss, 125 C) | | 27 to 46 each, 790 in all (964) | | | |
-| is_write (2 workers) | | 533 (538) | | | |
-| is_snm (2 workers) | | | 430 (425) | | |
-| model | 110 (117) | 90 (97) | 87 (96) | 97 (88) | 74 (79) |
+| macro | 1586 (1606) | 1577 (1725) | 1618 (1569) | 1694 (1816) | 1701 (1496) |
+| read | 264 (412) | 318 (450) | 251 (343) | 277 (320) | 247 (220) |
+| write | 187 (218) | 293 (227) | 270 (303) | 309 (295) | 236 (178) |
+| power | 646 (542) | | | | |
+| split (21 runs at ss, 125 C) | | 15 to 26 each, 417 in all (337) | | | |
+| is_write (2 workers) | | 308 (250) | | | |
+| is_snm (2 workers) | | | 247 (189) | | |
+| model | 83 (63) | 75 (60) | 72 (59) | 77 (63) | 75 (51) |
+
+A run folder's wall time moves with how many runs share the cores at that moment: is_write and
+is_snm simulate the bitcell alone, which this change does not touch, and still took 23 to 31%
+longer. CI's CPU total is the figure to compare.
 
 ## Use
 
