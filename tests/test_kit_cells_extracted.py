@@ -9,11 +9,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__[a-z0-9]+_[0-9]+\b")
-NO_DEVICES = re.compile(r"sky130_fd_sc_hd__(fill|tapvpwrvgnd|decap)_")
 
 
 def used_cells(texts):
-    return {name for text in texts for name in KIT_CELL.findall(text) if not NO_DEVICES.match(name)}
+    """Kit cells named outside comment lines. The routed netlist's writer has already dropped the
+    placed cells without devices and names them only in its header comment."""
+    return {name for text in texts for line in text.splitlines() if not line.lstrip().startswith("*")
+            for name in KIT_CELL.findall(line)}
 
 
 def not_extracted(config, cells):
@@ -62,6 +64,8 @@ def test_a_missing_cell_is_named(config):
     assert not_extracted(plain, cells) == ["sky130_fd_sc_hd__inv_4"]
 
 
-def test_fill_and_tap_cells_are_not_counted():
-    assert used_cells(["Xf a b sky130_fd_sc_hd__fill_4", "Xt sky130_fd_sc_hd__tapvpwrvgnd_1",
-                       "Xi a y sky130_fd_sc_hd__inv_1"]) == {"sky130_fd_sc_hd__inv_1"}
+def test_comment_lines_are_not_counted():
+    assert used_cells(["* dropped: 13 sky130_fd_sc_hd__fill_1, 14 sky130_fd_sc_hd__tapvpwrvgnd_1\n"
+                       "Xi a vss vss vdd vdd y sky130_fd_sc_hd__inv_1\n"
+                       "Xd vss vss vdd vdd sky130_fd_sc_hd__decap_4"]) == {"sky130_fd_sc_hd__inv_1",
+                                                                           "sky130_fd_sc_hd__decap_4"}

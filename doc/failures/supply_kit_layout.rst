@@ -10,8 +10,12 @@ the specification's 260 uA (``signoff sim signoff/nunvex.toml power --corner tt`
 with the kit's plain netlists gave 249.9 uA, and with the estimated junctions of
 ``build/kitcells.spice`` 259.7 uA. All ten reads of the bench come out right either way.
 
-A copy of that deck with a 0 V source in the feed of each of the sequencer's cells, run by plain
-ngspice with signoff's ``.spiceinit`` (one thread), shows where the 62 uA went. The macro's own
+A copy of that deck (as signoff writes it for the configuration of commit b1e4e8c) with a 0 V
+source in the feed of each of the sequencer's cells, and a second copy with the kit's plain
+netlists, run by plain ngspice with signoff's ``.spiceinit`` (one thread each), show where the
+62 uA went. The sources move the totals by at most 0.5 uA. This split is finer than the generated
+one of ``doc/power_breakdown.rst``, which counts every cell that drives an output port, the data
+flops and row latches among them, as a line driver. The macro's own
 blocks hardly move; the sequencer's cells go from 129.8 to 192.0 uA.
 
 .. list-table::

@@ -186,7 +186,7 @@ has changed), writes the transistor netlist of the routed result with its wire c
 | `make check` | set-up, then the tests (pytest) and `signoff run` on every configuration in `signoff/` side by side, then the open items |
 | `make model-range` | the model bench at 27 points of process, supply and temperature, written to `doc/model_range.rst` and `doc/model_range.csv` (about 46 CPU minutes) |
 | `make flow` | the sequencer through OpenROAD-flow-scripts in `build/flow`, with its slack and violations |
-| `make power-breakdown` | the power bench at tt with a 0 V source in each block's supply feed, with the kit cells extracted as signoff runs them and with the kit's plain cell netlists, written to `doc/power_breakdown.rst` (about 35 CPU minutes; not in CI) |
+| `make power-breakdown` | the power bench at tt with a 0 V source in each block's supply feed, with the kit cells extracted as signoff runs them and with the kit's plain cell netlists, written to `doc/power_breakdown.rst` (about 30 CPU minutes; not in CI) |
 | `make plots` | the datasheet's plots in `doc/`, from a snm run at five corners, one read at ss and the yield run's sample files |
 | `make yield` | the long estimator run, 3,000 samples a region at ss (write) and ff (read SNM), with a 3,000-point sphere check a region and 2,000 plain Monte Carlo cells at ff, written to `doc/yield_results.rst` (80.5 minutes on 2 workers) |
 
