@@ -69,6 +69,14 @@ simulate the bitcell alone, with no kit cell, and still took 23 to 31% longer in
 so the per-bench figures above do not measure the change; CI's CPU total does. pytest took 281 s
 in the first run and 223 s in the second, beside the sign-off runs.
 
+A third run on a clean clone, of commit 80987c3 (the same code and decks as 0420f46, documents
+changed only), took **2,120 s** and **14,549 CPU s**, with every figure of ``spec/values.csv``
+equal to the 0420f46 run's. Against b6300ce that reads 105% and 111%, over the 10% mark. The
+cause is the machine, not the change: with identical decks each of the five marches ran 7 to 12%
+longer than in the 0420f46 run (1,754 to 1,880 s against 1,577 to 1,701 s), so this machine's own
+spread from run to run is about 8% of CPU. The paired runs, one right after the other, give the
+change's cost as 2%.
+
 CI with bypass and side-by-side runs
 ------------------------------------
 
